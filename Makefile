@@ -1,0 +1,77 @@
+# ==============================================================================
+# Makefile: build, simulate, centre and sign off frafuse
+# ==============================================================================
+
+PYTHON  ?= python3
+CORNERS := tt ss ff sf fs
+CORNER  ?= tt
+PATTERN ?= 0
+START   ?= 0.5 0.55 0.2857 0.5556
+
+SEQUENCER_PORTS := clk rst_n mirror_en precharge park ref_sel row0 row1 row2 row3 strobe load0 load1 load2 load3 ready vvdd vss
+
+.PHONY: all sequencer decks sizes wake column center test clean
+
+ifneq ($(filter wake column,$(MAKECMDGOALS)),)
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error CORNER=$(CORNER) is not a corner of frafuse; use one of: $(CORNERS))
+endif
+endif
+
+all: sequencer decks sizes
+
+# ------------------------------------------------------------------------------
+# Sequencer: synthesis to kit cells and its transistor netlist
+# ------------------------------------------------------------------------------
+
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.json: rtl/sequencer.sv flow/synth.tcl
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl
+
+build/sequencer/sequencer.spice: build/sequencer/sequencer.json frafuse/netlist_writer.py
+	$(PYTHON) -m frafuse.netlist_writer $< $@ --ports "$(SEQUENCER_PORTS)"
+
+# ------------------------------------------------------------------------------
+# Generated decks and sizes, rebuilt for comparison with the committed ones
+# ------------------------------------------------------------------------------
+
+decks: build/bench/wake.sp build/bench/wake_pd_pulse.sp build/bench/wake_power_up.sp
+
+build/bench/wake.sp: bench/wake_deck.py
+	mkdir -p build/bench
+	$(PYTHON) bench/wake_deck.py read $@
+
+build/bench/wake_%.sp: bench/wake_deck.py
+	mkdir -p build/bench
+	$(PYTHON) bench/wake_deck.py $* $@
+
+sizes: build/center/sizes.spice
+
+build/center/sizes.spice: netlist/sizes_record.json frafuse/center.py frafuse/polytope.py
+	$(PYTHON) -m frafuse.center rebuild $< $@
+
+# ------------------------------------------------------------------------------
+# Benches while designing
+# ------------------------------------------------------------------------------
+
+wake: all
+	signoff sim signoff/frafuse.toml wake --corner $(CORNER) --at pattern=$(PATTERN) --out build/sim/wake-$(CORNER)-$(PATTERN)
+
+column: all
+	signoff sim signoff/frafuse.toml column --corner $(CORNER) --out build/sim/column-$(CORNER)
+
+# Tens of minutes, outside CI: writes the record and netlist/sizes.spice
+center:
+	$(PYTHON) -m frafuse.center search --start $(START)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/frafuse.toml
+
+clean:
+	rm -rf build

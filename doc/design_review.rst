@@ -1,0 +1,130 @@
+.. ==============================================================================
+.. design_review.rst: findings against the plan and their cover
+.. ==============================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan of the macro was worked through by concrete cases before any circuit
+was drawn, and the faults below were shown on it. Each fix is in the plan in
+force, and no limit was eased. The last column names the bench or run that
+covers the case and what it showed, and it says so where that run has not been
+made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and what it showed
+   * - R1
+     - With the legs on and no row selected in cycle 0, every fuse bitline rose
+       to vvdd and its leg went into triode. At cycle 1 all 16 legs re-entered
+       saturation together and disturbed vbp by about 45%.
+     - serious
+     - An nfet park holds each bitline at vss until row 0 takes over, so no leg
+       leaves saturation from enable to ready.
+     - column bench, bitline_max_v at every corner: {R1}
+   * - R2
+     - A column bench with one column on the mirror carried 2 legs on vbp and
+       vbc where the macro carries 32, so start-up and settling passed in the
+       bench and failed in the macro.
+     - serious
+     - The column bench and make center load vbp and vbc with 15 more
+       leg_source pairs. Leg matching is set to 3% sigma (about 5 um^2 a leg).
+     - column bench, mirror_start_ns at every corner: {R2}
+   * - R3
+     - A cascoded diode stack of two diode-connected PMOS needs 2.6 to 2.9 V
+       against 1.59 to 1.95 V of vvdd.
+     - serious
+     - Low-voltage cascode, vbc from its own branch through a res_high_po,
+       lvt cascodes, the ibias pin held at 0.25 V or more.
+     - column_dc bench, leg_flatness_pct and ibias_pin_v: {R3}
+   * - R4
+     - A reset released at vdd/2 let the ramp decide the flops' state, and a
+       reset that follows the rail missed a short pd pulse.
+     - serious
+     - rst_n is pulled low by pd at once and released only once vvdd is
+       within 10% of vdd and an always-on delay has passed.
+     - header bench (pulse_reset_ok, reset_release_ns) and the wake_pd_pulse
+       bench, a 5 ns pd pulse during load1 followed by a full read: {R4}
+   * - R5
+     - An input pair at L = 0.15 um gives 6.8 mV of pair sigma even at
+       W = 10 um.
+     - serious
+     - Input pair at L = 0.5 um.
+     - latch_offset bench, 30 fixed-seed samples: {R5}
+   * - R6
+     - make center and five whole-macro corners in CI would overrun the
+       30-minute aim.
+     - serious
+     - make center runs outside CI and commits its record. CI rebuilds
+       sizes.spice from the record alone, and the wake deck saves only the
+       nodes that it measures.
+     - the rebuilt check on netlist/sizes.spice, and the CI wall time: {R6}
+   * - R7
+     - The search had no rule for a face reached while feasible, probes could
+       fall outside the box, and a refused reset left a stale figure.
+     - serious
+     - The box is an argument, a face reached while feasible is the plane,
+       probes are one-sided at a face, and a stale or missing result raises.
+     - tests/test_polytope.py (face, box, stale, missing, start and cap
+       cases), and the parameter probes of frafuse/spice.py: {R7}
+   * - R8
+     - The locked corners pair res high with cold and res low with hot. The
+       crossings res high hot and res low cold leave 47 to 48 mV at 25 uA.
+     - minor
+     - make center evaluates both crossings, and the read-current floor is
+       28 uA.
+     - the project row sense_differential_crossings (ss at 85 C, ff at
+       -20 C): {R8}
+   * - R9
+     - The kit's sf section is slow PMOS and fast NMOS, so sf hot and fs cold
+       covered neither slow PMOS cold nor slow NMOS hot.
+     - minor
+     - The locked corners are sf at -20 C and fs at 85 C, both at 1.62 V.
+     - every locked row runs at sf and fs: {R9}
+   * - R10
+     - An hvt header for 30 mV at ss leaks over its share at ff, and a bench
+       clock buffer on vdd adds about 2 uA.
+     - minor
+     - Header sized at the centred read current, the bench's clock and pd
+       buffers on the host supply.
+     - header bench (header_drop_mv at ss, header_off_na at ff) and
+       pd_current in the wake bench at ff: {R10}
+   * - R11
+     - The StrongARM's kickback lands on nodes of unequal load behind unequal
+       resistances and can reverse a blown read with a fast strobe edge.
+     - minor
+     - The reference node carries three off dummy selects and an off park, so
+       it is loaded like the bitline. latch_offset prints the mean as well.
+     - latch_offset with the fuse side at 0.6 and 5.3 kohm: {R11}
+   * - R12
+     - A ready that rises during the rail ramp would give a passing wake time
+       for a failed wake.
+     - minor
+     - The wake bench counts ready only once load3 has fallen.
+     - wake bench at every corner: {R12}
+   * - R13
+     - The host had no deadline for ibias. A sink that settles 200 ns after
+       release leaves row 0 without leg current, while ready still rises.
+     - serious
+     - The ports require ibias settled within 50 ns after pd falls, and the
+       reset hold keeps rst_n low for at least 50 ns at every corner. The wake
+       benches ramp the sink to its full current exactly at that limit.
+     - header bench reset_release_ns at every corner, wake bench: {R13}
+   * - R14
+     - With pd low while vdd ramps, the reset hold releases near 1 V and the
+       read runs without mirror headroom, leaving wrong bits behind a valid
+       ready.
+     - serious
+     - The ports require pd high until vdd has reached 1.62 V, and the first
+       read starts from that release.
+     - the wake_power_up bench, supply ramped with pd high and then a full
+       read: {R14}

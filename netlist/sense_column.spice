@@ -1,0 +1,43 @@
+* ==============================================================================
+* sense_column.spice: one column of four fuses with its sense path
+* ==============================================================================
+
+.subckt sense_column vvdd vss vbp vbc park ref_sel row0 row1 row2 row3 strobe
++ fuse0 fuse1 fuse2 fuse3 data
+
+* ------------------------------------------------------------------------------
+* Legs, cells and reference
+* ------------------------------------------------------------------------------
+
+Xlegs vvdd vss vbp vbc bl ref park leg_source
+
+Xcell0 bl row0 fuse0 vss fuse_cell
+Xcell1 bl row1 fuse1 vss fuse_cell
+Xcell2 bl row2 fuse2 vss fuse_cell
+Xcell3 bl row3 fuse3 vss fuse_cell
+
+Xreference ref ref_sel vss ref_leg
+
+* ------------------------------------------------------------------------------
+* Latch
+* ------------------------------------------------------------------------------
+
+Xlatch vvdd vss bl ref strobe data sense_latch
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+* About 40 um of bitline and a matched reference route, and one column pitch
+* of each horizontal line.
+
+Cbitline_wire   bl      vss 6f
+Creference_wire ref     vss 6f
+Crow0_wire      row0    vss 2f
+Crow1_wire      row1    vss 2f
+Crow2_wire      row2    vss 2f
+Crow3_wire      row3    vss 2f
+Cstrobe_wire    strobe  vss 2f
+Cpark_wire      park    vss 2f
+Cref_sel_wire   ref_sel vss 2f
+
+.ends sense_column
