@@ -132,11 +132,6 @@ def test_kept_simulator_gives_fresh_figures(tmp_path):
     assert second == pytest.approx(0.25, rel=1e-3)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the path")
-def test_kept_simulator_refuses_a_parameter_it_did_not_take(tmp_path):
-    simulator = spice.KeptSimulator(CASES / "spice/divider.sp", kit.CONDITIONS[0], [], tmp_path, ["top", "missing"])
-    try:
-        with pytest.raises(spice.SimulationError):
-            simulator.run({"top": 1e3, "missing": 2.0})
-    finally:
-        simulator.close()
+def test_kept_simulator_refuses_a_parameter_the_deck_lacks(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.KeptSimulator(CASES / "spice/divider.sp", kit.CONDITIONS[0], [], tmp_path, ["top", "missing"])

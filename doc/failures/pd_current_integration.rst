@@ -20,8 +20,11 @@ integration method, which marks it as numerical.
 Fix
 ---
 
-The wake decks set abstol = 1e-14 and chgtol = 1e-17. The bench's clock and
-pd stay as they were.
+The wake bench measures the power-down current in a run of its own that ends
+before release, with abstol = 1e-14 and chgtol = 1e-17, and then runs the read
+with the default tolerances. The tighter tolerances slowed the whole run by
+about 2.5 times, which is why they are kept to the power-down window. The
+bench's clock and pd stay as they were.
 
 Run
 ---
