@@ -12,7 +12,8 @@ The plan of the macro was worked through by concrete cases before any circuit
 was drawn, and the faults below were shown on it. Each fix is in the plan in
 force, and no limit was eased. The last column names the bench or run that
 covers the case and what it showed, and it says so where that run has not been
-made yet.
+made yet. Figures come from the clean-clone CI run on commit 4aff20e, on the
+schematic netlists with the sizes of netlist/sizes.spice.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,7 @@ made yet.
      - serious
      - An nfet park holds each bitline at vss until row 0 takes over, so no leg
        leaves saturation from enable to ready.
-     - column bench, bitline_max_v at every corner: {R1}
+     - column bench, bitline_max_v at every corner: ran; highest bitline 0.369 V (ff), under 0.4 V at all seven conditions
    * - R2
      - A column bench with one column on the mirror carried 2 legs on vbp and
        vbc where the macro carries 32, so start-up and settling passed in the
@@ -38,14 +39,14 @@ made yet.
      - serious
      - The column bench and make center load vbp and vbc with 15 more
        leg_source pairs. Leg matching is set to 3% sigma (about 5 um^2 a leg).
-     - column bench, mirror_start_ns at every corner: {R2}
+     - column bench, mirror_start_ns at every corner: ran; 23.8 to 33.2 ns against 40 ns. The comparison with the leg current probed in the wake bench has not been run
    * - R3
      - A cascoded diode stack of two diode-connected PMOS needs 2.6 to 2.9 V
        against 1.59 to 1.95 V of vvdd.
      - serious
      - Low-voltage cascode, vbc from its own branch through a res_high_po,
        lvt cascodes, the ibias pin held at 0.25 V or more.
-     - column_dc bench, leg_flatness_pct and ibias_pin_v: {R3}
+     - column_dc bench, leg_flatness_pct and ibias_pin_v: ran; flatness 0.23 to 0.27%, pin 0.354 V at sf and 0.933 V at ff
    * - R4
      - A reset released at vdd/2 let the ramp decide the flops' state, and a
        reset that follows the rail missed a short pd pulse.
@@ -53,13 +54,13 @@ made yet.
      - rst_n is pulled low by pd at once and released only once vvdd is
        within 10% of vdd and an always-on delay has passed.
      - header bench (pulse_reset_ok, reset_release_ns) and the wake_pd_pulse
-       bench, a 5 ns pd pulse during load1 followed by a full read: {R4}
+       bench, a 5 ns pd pulse during load1 followed by a full read: header ran at all five corners with pulse_reset_ok = 1. wake_pd_pulse ran at tt with 0 bit errors, and at sf with 0 in an earlier run on commit bc33731 with the same netlists. The case with the flops started in unfavourable states is not built and stands in the pending list
    * - R5
      - An input pair at L = 0.15 um gives 6.8 mV of pair sigma even at
        W = 10 um.
      - serious
      - Input pair at L = 0.5 um.
-     - latch_offset bench, 30 fixed-seed samples: {R5}
+     - latch_offset bench, 30 fixed-seed samples: ran; sigma 6.26 mV at pair_width 6.68 um against the 8 mV row. The 5 mV budget of the plan is not met
    * - R6
      - make center and five whole-macro corners in CI would overrun the
        30-minute aim.
@@ -67,7 +68,7 @@ made yet.
      - make center runs outside CI and commits its record. CI rebuilds
        sizes.spice from the record alone, and the wake deck saves only the
        nodes that it measures.
-     - the rebuilt check on netlist/sizes.spice, and the CI wall time: {R6}
+     - the rebuilt check on netlist/sizes.spice, and the CI wall time: ran; the rebuilt check passed, and the clean-clone CI run took 16 min 54 s on 8 cores (98 CPU-minutes, of which the ten wake runs took 70)
    * - R7
      - The search had no rule for a face reached while feasible, probes could
        fall outside the box, and a refused reset left a stale figure.
@@ -75,7 +76,7 @@ made yet.
      - The box is an argument, a face reached while feasible is the plane,
        probes are one-sided at a face, and a stale or missing result raises.
      - tests/test_polytope.py (face, box, stale, missing, start and cap
-       cases), and the parameter probes of frafuse/spice.py: {R7}
+       cases), and the parameter probes of frafuse/spice.py: ran in pytest. No probe of make center's run fell outside the box
    * - R8
      - The locked corners pair res high with cold and res low with hot. The
        crossings res high hot and res low cold leave 47 to 48 mV at 25 uA.
@@ -83,13 +84,13 @@ made yet.
      - make center evaluates both crossings, and the read-current floor is
        28 uA.
      - the project row sense_differential_crossings (ss at 85 C, ff at
-       -20 C): {R8}
+       -20 C): ran; 100.4 mV (ss, 85 C) and 75.8 mV (ff, -20 C)
    * - R9
      - The kit's sf section is slow PMOS and fast NMOS, so sf hot and fs cold
        covered neither slow PMOS cold nor slow NMOS hot.
      - minor
      - The locked corners are sf at -20 C and fs at 85 C, both at 1.62 V.
-     - every locked row runs at sf and fs: {R9}
+     - every locked row runs at sf and fs: ran; every locked row that runs at every corner and has a bench met at sf and fs
    * - R10
      - An hvt header for 30 mV at ss leaks over its share at ff, and a bench
        clock buffer on vdd adds about 2 uA.
@@ -97,20 +98,20 @@ made yet.
      - Header sized at the centred read current, the bench's clock and pd
        buffers on the host supply.
      - header bench (header_drop_mv at ss, header_off_na at ff) and
-       pd_current in the wake bench at ff: {R10}
+       pd_current in the wake bench at ff: ran; drop 25.9 mV (sf) and 25.5 mV (ss), header and always-on cells 2.18 nA at ff, pd_current 2.07 nA at ff with the clock running
    * - R11
      - The StrongARM's kickback lands on nodes of unequal load behind unequal
        resistances and can reverse a blown read with a fast strobe edge.
      - minor
      - The reference node carries three off dummy selects and an off park, so
        it is loaded like the bitline. latch_offset prints the mean as well.
-     - latch_offset with the fuse side at 0.6 and 5.3 kohm: {R11}
+     - latch_offset with the fuse side at 0.6 and 5.3 kohm: ran; with the inputs wired to the pair the kick moves the flip point by +26 to +43 mV at 0.6 kohm and -15 to -17 mV at 5.3 kohm, both in the direction that adds to a read's margin. The runs at ss and ff with mismatch have not been made
    * - R12
      - A ready that rises during the rail ramp would give a passing wake time
        for a failed wake.
      - minor
      - The wake bench counts ready only once load3 has fallen.
-     - wake bench at every corner: {R12}
+     - wake bench at every corner: ran; every wake run at every corner counted ready after load3, 305 to 326 ns
    * - R13
      - The host had no deadline for ibias. A sink that settles 200 ns after
        release leaves row 0 without leg current, while ready still rises.
@@ -118,7 +119,7 @@ made yet.
      - The ports require ibias settled within 50 ns after pd falls, and the
        reset hold keeps rst_n low for at least 50 ns at every corner. The wake
        benches ramp the sink to its full current exactly at that limit.
-     - header bench reset_release_ns at every corner, wake bench: {R13}
+     - header bench reset_release_ns at every corner, wake bench: ran; reset release 59.6 ns (sf) to 81.8 ns (fs), and every wake run read without error with the sink ramped to 50 uA at 50 ns
    * - R14
      - With pd low while vdd ramps, the reset hold releases near 1 V and the
        read runs without mirror headroom, leaving wrong bits behind a valid
@@ -127,4 +128,4 @@ made yet.
      - The ports require pd high until vdd has reached 1.62 V, and the first
        read starts from that release.
      - the wake_power_up bench, supply ramped with pd high and then a full
-       read: {R14}
+       read: ran at tt with 0 bit errors, and at ss with 0 in an earlier run on commit bc33731 with the same netlists

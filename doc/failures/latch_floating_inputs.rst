@@ -39,5 +39,5 @@ The column bench through make center's kept processes at the starting sizes:
 the sampled version gave data_errors = 1 at ff, and 2 at ff and -20 C once its
 drains were reset. The
 version now in the netlist gave 0 at all seven conditions (the five corners,
-ss at 85 C and ff at -20 C). A nominal latch_offset run at tt gave
+ss at 85 C and ff at -20 C). A nominal run of the latch_offset deck at tt, at the starting sizes, gave
 offset_low_mv = 41.4 and offset_high_mv = -12.6.

@@ -31,7 +31,26 @@ frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At ever
 
 ## 1 Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/frafuse.toml` in the clean-clone CI run on commit 4aff20e (2026-12-25). Every figure is from the schematic netlists with the sizes of netlist/sizes.spice, and none yet from an extracted layout. Each is the worst over the conditions given.
+
+| Row | Limit | Figure | Conditions |
+|---|---|---|---|
+| read_typical | 0 bits wrong | 0 | tt, checkerboard and complement |
+| read_corners | 0 bits wrong | 0 | tt, ss, ff, sf, fs, both patterns |
+| wake_time | at most 1000 ns | 325.5 ns (ss) | every corner, both patterns |
+| wake_time_stretch | at most 300 ns | 325.5 ns (ss), missed | stretch row, gates nothing |
+| read_energy | at most 1.1 nJ | 0.560 nJ | tt |
+| pd_current | at most 200 nA | 2.07 nA | ff, 1.98 V, 85 C, clock running |
+| sense_differential | at least 50 mV | 80.4 mV (ff) | every corner |
+| sense_settling | at most 15 ns | 2.29 ns | ss at -20 C and 85 C |
+| mirror_startup | at most 40 ns | 33.2 ns (ff) | every corner |
+| latch_offset | sigma at most 8 mV | 6.26 mV | tt, 30 fixed-seed samples |
+| model_settling_agreement | at most 15% | not built yet | tt |
+| sequencer_bench_failures | 0 checks | 0 | Icarus, RTL |
+| sequencer_reset_unknowns | 0 outputs | 0 | Icarus, RTL |
+| sequencer_route_violations, sequencer_setup_slack, sequencer_hold_slack | 0, at least 0 ns | not built yet | stock flow |
+
+The rows of the design review that the project adds are met in the same run. They cover the leg current's flatness (0.27% at most), the bias pin (0.354 V at sf), the differential at the resistor crossings (75.8 mV at ff and -20 C), the header's drop (25.9 mV at sf) and off current (2.18 nA at ff), the rail and reset timing, the latch's decision (1.09 ns at ss), and a read after a 5 ns pd pulse and after a supply ramp (0 bits wrong at tt). The parts not built yet are listed in signoff/pending.
 
 ## 2 Ports
 
