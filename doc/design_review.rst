@@ -12,7 +12,7 @@ The plan of the macro was worked through by concrete cases before any circuit
 was drawn, and the faults below were shown on it. Each fix is in the plan in
 force, and no limit was eased. The last column names the bench or run that
 covers the case and what it showed, and it says so where that run has not been
-made yet. Figures come from the clean-clone CI run on commit 4aff20e, on the
+made yet. Figures come from the clean-clone CI run on commit 848751c (the same as on 4aff20e), on the
 schematic netlists with the sizes of netlist/sizes.spice.
 
 .. list-table::
@@ -68,7 +68,7 @@ schematic netlists with the sizes of netlist/sizes.spice.
      - make center runs outside CI and commits its record. CI rebuilds
        sizes.spice from the record alone, and the wake deck saves only the
        nodes that it measures.
-     - the rebuilt check on netlist/sizes.spice, and the CI wall time: ran; the rebuilt check passed, and the clean-clone CI run took 16 min 54 s on 8 cores (98 CPU-minutes, of which the ten wake runs took 70)
+     - the rebuilt check on netlist/sizes.spice, and the CI wall time: ran; the rebuilt check passed, and the clean-clone CI run on 848751c took 15 min 58 s on 8 cores (93 CPU-minutes; on 4aff20e the ten wake runs took 70 of 98)
    * - R7
      - The search had no rule for a face reached while feasible, probes could
        fall outside the box, and a refused reset left a stale figure.

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -120,7 +119,6 @@ def test_deck_without_analysis_fails(tmp_path):
         spice.split_control(spice.flatten(deck))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the path")
 def test_kept_simulator_gives_fresh_figures(tmp_path):
     simulator = spice.KeptSimulator(CASES / "spice/divider.sp", kit.CONDITIONS[0], [], tmp_path, ["top", "bottom"])
     try:
@@ -135,3 +133,16 @@ def test_kept_simulator_gives_fresh_figures(tmp_path):
 def test_kept_simulator_refuses_a_parameter_the_deck_lacks(tmp_path):
     with pytest.raises(spice.SimulationError, match="missing"):
         spice.KeptSimulator(CASES / "spice/divider.sp", kit.CONDITIONS[0], [], tmp_path, ["top", "missing"])
+
+
+def test_kept_simulator_refuses_a_stale_run(tmp_path):
+    simulator = spice.KeptSimulator(CASES / "spice/divider.sp", kit.CONDITIONS[0], [], tmp_path, ["top", "bottom"])
+    send = simulator._command
+    try:
+        simulator.run({"top": 1e3, "bottom": 1e3})
+        # a process that takes no new values, as after a refused alterparam
+        simulator._command = lambda commands: send([line for line in commands if not line.startswith("alterparam")])
+        with pytest.raises(spice.SimulationError, match="stale"):
+            simulator.run({"top": 3e3, "bottom": 1e3})
+    finally:
+        simulator.close()

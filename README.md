@@ -31,7 +31,7 @@ frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At ever
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/frafuse.toml` in the clean-clone CI run on commit 4aff20e (2026-12-25). Every figure is from the schematic netlists with the sizes of netlist/sizes.spice, and none yet from an extracted layout. Each is the worst over the conditions given.
+The figures below come from `signoff run signoff/frafuse.toml` in the clean-clone CI run on commit 848751c (2026-12-25), which printed the same figures as the runs on 4aff20e and c21bc6b. Every figure is from the schematic netlists with the sizes of netlist/sizes.spice, and none yet from an extracted layout. Each is the worst over the conditions given.
 
 | Row | Limit | Figure | Conditions |
 |---|---|---|---|
