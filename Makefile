@@ -3,6 +3,7 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNERS := tt ss ff sf fs
 CORNER  ?= tt
 PATTERN ?= 0
@@ -10,7 +11,7 @@ START   ?= 0.5 0.55 0.2857 0.5556
 
 SEQUENCER_PORTS := clk rst_n mirror_en precharge park ref_sel row0 row1 row2 row3 strobe load0 load1 load2 load3 ready vvdd vss
 
-.PHONY: all sequencer decks sizes wake column center test clean
+.PHONY: all sequencer decks sizes layout wake column center test clean
 
 ifneq ($(filter wake column,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),$(CORNERS)),)
@@ -50,6 +51,16 @@ sizes: build/center/sizes.spice
 
 build/center/sizes.spice: netlist/sizes_record.json frafuse/center.py frafuse/polytope.py
 	$(PYTHON) -m frafuse.center rebuild $< $@
+
+# ------------------------------------------------------------------------------
+# Layout of the sense column and its latch
+# ------------------------------------------------------------------------------
+
+layout: build/layout/sense_column.gds
+
+build/layout/sense_column.gds build/layout/sense_latch.gds &: $(wildcard layout/*.py) netlist/sizes.spice
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "KLAYOUT_PYTHON is not set: the layout needs a Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/draw.py netlist/sizes.spice build/layout
 
 # ------------------------------------------------------------------------------
 # Benches while designing

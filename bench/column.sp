@@ -4,6 +4,8 @@ column: sense column read from mirror enable, both fuse states
 * ==============================================================================
 
 .include ../netlist/sizes.spice
+.include ../netlist/mirror_bias.spice
+.include ../netlist/leg_source.spice
 .include ../netlist/sense_column.spice
 
 * ------------------------------------------------------------------------------

@@ -6,10 +6,6 @@
 
 .subckt leg_source vvdd vss vbp vbc bl ref park
 
-* Both legs copy the 24 um diode of mirror_bias at read_current / 50 uA, so the
-* width must follow that diode if it is ever resized.
-.param leg_width = {24*read_current/50u}
-
 * ------------------------------------------------------------------------------
 * Fuse leg
 * ------------------------------------------------------------------------------

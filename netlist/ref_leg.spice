@@ -6,11 +6,6 @@
 
 .subckt ref_leg ref ref_sel vss
 
-* res_high_po at w = 0.69: effective width 0.689 um, 325 ohm per square over
-* l + 0.247 um of body, and 345.8 / (0.689 + 0.156) = 409.4 ohm of contact
-* heads. The length below inverts that model at the typical corner and 30 C.
-.param ref_length = {(ref_resistance - 409.4)*0.689/325 - 0.247}
-
 * ------------------------------------------------------------------------------
 * Replica select and reference
 * ------------------------------------------------------------------------------

@@ -2,6 +2,11 @@
 * sense_column.spice: one column of four fuses with its sense path
 * ==============================================================================
 
+.include leg_source.spice
+.include fuse_cell.spice
+.include ref_leg.spice
+.include sense_latch.spice
+
 .subckt sense_column vvdd vss vbp vbc park ref_sel row0 row1 row2 row3 strobe
 + fuse0 fuse1 fuse2 fuse3 data
 
