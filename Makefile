@@ -11,7 +11,7 @@ START   ?= 0.5 0.55 0.2857 0.5556
 
 SEQUENCER_PORTS := clk rst_n mirror_en precharge park ref_sel row0 row1 row2 row3 strobe load0 load1 load2 load3 ready vvdd vss
 
-.PHONY: all sequencer decks sizes layout wake column center test clean
+.PHONY: all sequencer decks sizes layout wake column crossings center test clean
 
 ifneq ($(filter wake column,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),$(CORNERS)),)
@@ -37,15 +37,15 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer.json frafuse/netlist_
 # Generated decks and sizes, rebuilt for comparison with the committed ones
 # ------------------------------------------------------------------------------
 
-decks: build/bench/wake.sp build/bench/wake_pd_pulse.sp build/bench/wake_power_up.sp
+decks: build/bench/wake.sp build/bench/wake_pd_pulse.sp build/bench/wake_power_up.sp build/bench/wake_states.sp
 
 build/bench/wake.sp: bench/wake_deck.py
 	mkdir -p build/bench
 	$(PYTHON) bench/wake_deck.py read $@
 
-build/bench/wake_%.sp: bench/wake_deck.py
+build/bench/wake_%.sp: bench/wake_deck.py build/sequencer/sequencer.spice
 	mkdir -p build/bench
-	$(PYTHON) bench/wake_deck.py $* $@
+	$(PYTHON) bench/wake_deck.py $* $@ --sequencer build/sequencer/sequencer.spice
 
 sizes: build/center/sizes.spice
 
@@ -71,6 +71,10 @@ wake: all
 
 column: all
 	signoff sim signoff/frafuse.toml column --corner $(CORNER) --out build/sim/column-$(CORNER)
+
+# Header, column_dc and column at the crossings of the ranges, outside CI
+crossings: all
+	$(PYTHON) -m frafuse.crossings
 
 # Tens of minutes, outside CI: writes the record and netlist/sizes.spice
 center:

@@ -8,16 +8,32 @@ import argparse
 from pathlib import Path
 
 ROWS, COLUMNS = 4, 16
-PD_WINDOW_NS = (150.0, 290.0)
+PD_RUN_NS = 130.0
+PD_WINDOW_NS = (45.0, 125.0)
 READ_NS = 1050.0
 
 # Each case: title, supply ramp (ns, 0 for none), power-down release, and an
-# optional pd pulse (start, width) that must restart the read.
+# optional pd pulse (start after release, width) that must restart the read.
+# The operating point is the power-down state, so release can come early.
 CASES = {
-    "read":     ("frafuse wake-up read, whole macro as transistors", 0, 300.0, None),
-    "pd_pulse": ("frafuse wake-up read restarted by a 5 ns pd pulse during load1", 0, 300.0, (520.0, 5.0)),
+    "read":     ("frafuse wake-up read, whole macro as transistors", 0, 20.0, None),
+    "pd_pulse": ("frafuse wake-up read restarted by a 5 ns pd pulse during load1", 0, 20.0, (220.0, 5.0)),
     "power_up": ("frafuse first read after the supply ramps with pd high", 1000.0, 1300.0, None),
+    "states":   ("frafuse read from sequencer flops held in unfavourable states at release", 0, 0.0, None),
 }
+
+# Flop outputs of the sequencer at the start of the states case: the step
+# counter in its halt state with ready, every row, the strobe and every load
+# set, and the synchroniser already active. Without the reset hold this
+# raises ready with no read.
+UNFAVOURABLE = {
+    "sync_0": 1, "active": 1, "entering_0": 1, "entering_1": 1, "entering_2": 0, "entering_3": 1,
+    "mirror_en": 0, "precharge": 1, "park": 1, "ref_sel": 0, "row0": 1, "row1": 1, "row2": 1, "row3": 1,
+    "ready": 1, "strobe_rise": 1, "strobe_fall": 0, "load0": 1, "load1": 1, "load2": 1, "load3": 1,
+}
+
+# Storage nodes of the kit's dfrtp and dfrtn flops, as levels for q = 1
+FLOP_NODES = {"a_543_47#": 0, "a_761_289#": 1, "a_1108_47#": 1, "a_1283_21#": 0}
 
 
 def fuse_parity(bit):
@@ -25,17 +41,43 @@ def fuse_parity(bit):
     return (row + column) % 2
 
 
-def pd_source(release, pulse):
-    points = [(0, "{vdd}"), (release, "{vdd}"), (release + 0.2, "0")]
+def pd_source(pulse):
+    points = ["0 {vdd}", "{release_time} {vdd}", "{release_time + 0.2n} 0"]
     if pulse:
         start, width = pulse
-        points += [(start, "0"), (start + 0.2, "{vdd}"), (start + width, "{vdd}"), (start + width + 0.2, "0")]
-    return "Vpd_source pd_source 0 PWL(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
+        points += [f"{{release_time + {start:g}n}} 0", f"{{release_time + {start + 0.2:g}n}} {{vdd}}",
+                   f"{{release_time + {start + width:g}n}} {{vdd}}", f"{{release_time + {start + width + 0.2:g}n}} 0"]
+    return "Vpd_source pd_source 0 PWL(" + " ".join(points) + ")"
 
 
-def deck(case="read"):
+def running_maximum(name, nodes):
+    lines = []
+    for node in nodes:
+        lines += [f"let level = vecmax(v({node}) * ramp_window)", f"if level gt {name}", f"  let {name} = level", "end"]
+    return lines
+
+
+def flop_states(sequencer):
+    """.ic lines that hold every flop of the synthesised sequencer in its unfavourable state."""
+    levels = []
+    for line in Path(sequencer).read_text().split("\n"):
+        words = line.split()
+        if not words or not words[-1].startswith(("sky130_fd_sc_hd__dfrtp", "sky130_fd_sc_hd__dfrtn")):
+            continue
+        instance, output = words[0].lower(), words[-2]
+        if output not in UNFAVOURABLE:
+            raise ValueError(f"flop {instance} drives {output}, which has no unfavourable state")
+        state = UNFAVOURABLE[output]
+        levels += [f"v(xmacro.xsequencer.{instance}.{node})={{{'vdd' if level == state else '0'}}}"
+                   for node, level in FLOP_NODES.items()]
+    if len(levels) != 4 * len(UNFAVOURABLE):
+        raise ValueError(f"{sequencer} holds {len(levels) // 4} of the {len(UNFAVOURABLE)} flops")
+    return [".ic " + " ".join(levels[index:index + 4]) for index in range(0, len(levels), 4)]
+
+
+def deck(case="read", sequencer=None):
     title, ramp, release, pulse = CASES[case]
-    last_release = pulse[0] + pulse[1] if pulse else release
+    last_release = release + pulse[0] + pulse[1] if pulse else release
     stop = last_release + READ_NS
     bits = range(ROWS * COLUMNS)
     fuse_pins = " ".join(f"fuse{bit}" for bit in bits)
@@ -52,6 +94,8 @@ def deck(case="read"):
         "",
         "* pattern 0 blows every fuse whose row plus column is even, pattern 1 the others",
         ".param pattern = 0",
+        f".param release_time = {release:g}n",
+        ".csparam half_supply = {vdd/2}",
         "",
         "* " + "=" * 78,
         "* Supplies and host drivers",
@@ -63,13 +107,13 @@ def deck(case="read"):
             f"Vdd_host  vhost 0 PWL(0 0 {ramp:g}n {{vdd}})"]),
         "Vpattern  pattern_level 0 {pattern}",
         "",
-        pd_source(release, pulse),
+        pd_source(pulse) if case != "states" else "Vpd_source pd_source 0 0",
         "Xpd_driver pd_source 0 0 vhost vhost pd sky130_fd_sc_hd__buf_4",
         "Vclk_source clk_source 0 PULSE(0 {vdd} 5n 0.2n 0.2n 9.8n 20n)",
         "Xclk_driver clk_source 0 0 vhost vhost clk sky130_fd_sc_hd__buf_4",
         "",
         "* host bias sink, off in power-down, settled 50 ns after release",
-        f"Ibias_reference vhost sink_gate PWL(0 0 {release + 10:g}n 0 {release + 50:g}n 50u)",
+        "Ibias_reference vhost sink_gate PWL(0 0 {release_time + 10n} 0 {release_time + 50n} 50u)",
         "XMsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "XMsink       ibias     sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "",
@@ -87,9 +131,19 @@ def deck(case="read"):
     for bit in bits:
         row, column = divmod(bit, COLUMNS)
         lines.append(f"Xshadow{bit} data{column} load{row} 0 0 vhost vhost shadow{bit} sky130_fd_sc_hd__dlxtp_1")
+    if case == "states":
+        lines += [
+            "",
+            "* The operating point is taken with the rail up, the reset hold just begun",
+            "* (rst_n low, release delay empty) and every flop in its unfavourable state.",
+            ".ic v(xmacro.rst_n)=0 v(xmacro.xheader.delay)=0",
+            *flop_states(sequencer),
+        ]
 
-    saved = " ".join(["v(vdd)", "v(pd)", "v(ready)", "v(load3)", "v(pattern_level)", "i(vdd_macro)"] + [f"v(shadow{bit})" for bit in bits])
-    check_ns = stop - 1
+    outputs = ["ready"] + [f"load{row}" for row in range(ROWS)] + [f"data{column}" for column in range(COLUMNS)]
+    probes = ["v(vdd)", "v(pd)", "v(pattern_level)", "i(vdd_macro)", "v(xmacro.rst_n)", "v(xmacro.mirror_en)",
+              "v(xmacro.strobe)", "v(xmacro.xcolumn0.ref)"]
+    saved = " ".join(probes + [f"v({name})" for name in outputs] + [f"v(shadow{bit})" for bit in bits])
     lines += [
         "",
         "* " + "=" * 78,
@@ -99,28 +153,35 @@ def deck(case="read"):
         ".control",
         f"save {saved}",
         "",
-        *([] if ramp else [
-            "* Power-down current first, in a run of its own that ends before release.",
-            "* With the default tolerances the clock's coupling currents integrate to",
-            "* tens of nA of false supply current, of either sign, against about 2 nA",
-            "* of leakage, so this run tightens them and the read run restores them.",
-            "option abstol=1e-14 chgtol=1e-17",
-            f"tran 0.05n {PD_WINDOW_NS[1] + 5:g}n 0 0.5n",
-            f"meas tran supply_pd avg i(vdd_macro) from={PD_WINDOW_NS[0]:g}n to={PD_WINDOW_NS[1]:g}n",
-            "let pd_current_na = -supply_pd * 1e9",
-            'echo "pd_current_na = $&pd_current_na"',
-            "option abstol=1e-12 chgtol=1e-14",
-            ""]),
-        "* read",
+        "* Read, stopped 5 ns after ready rises. The watch on ready starts 50 ns",
+        f"* after the last release, and a wake that never raises ready runs to {stop:g} ns",
+        "* and prints its failure below.",
+        "let threshold = half_supply",
+        'set threshold = "$&threshold"',
+        f"stop when time > {last_release + 50:g}n",
         f"tran 0.05n {stop:g}n 0 0.5n",
+        "delete all",
+        f"if time[length(time) - 1] lt {stop - 1:g}n",
+        "  stop when v(ready) > $threshold",
+        "  resume",
+        "  delete all",
+        "end",
+        f"if time[length(time) - 1] lt {stop - 1:g}n",
+        "  let t_end = time[length(time) - 1] + 5n",
+        '  set t_end = "$&t_end"',
+        "  stop when time > $t_end",
+        "  resume",
+        "  delete all",
+        "end",
         "let half = v(vdd)[length(v(vdd)) - 1] / 2",
+        "let t_check = time[length(time) - 1] - 0.5n",
         "meas tran pattern_used find v(pattern_level) at=1n",
         "",
         "* ready counts only once load3 has fallen",
-        "meas tran t_release when v(pd)=$&half fall=last",
+        "meas tran t_release when v(pd)=$&half fall=last" if case != "states" else "let t_release = 0",
         "meas tran t_load3_fall when v(load3)=$&half fall=last",
         "meas tran t_ready when v(ready)=$&half rise=last",
-        f"meas tran ready_end find v(ready) at={check_ns:g}n",
+        "meas tran ready_end find v(ready) at=$&t_check",
         "if (t_ready gt t_load3_fall) and (ready_end gt half)",
         "  let release_to_ready_ns = (t_ready - t_release) * 1e9",
         '  echo "release_to_ready_ns = $&release_to_ready_ns"',
@@ -133,13 +194,61 @@ def deck(case="read"):
         "let read_energy_nj = -supply_charge * 2 * half * 1e9",
         'echo "read_energy_nj = $&read_energy_nj"',
         "",
+        "* outputs while the rail ramps, release to reset release",
+        "meas tran t_reset_release when v(xmacro.rst_n)=$&half rise=last",
+        "let ramp_window = (time ge t_release) * (time le t_reset_release)",
+        "let ready_ramp_max_v = vecmax(v(ready) * ramp_window)",
+        "let load_ramp_max_v = 0",
+        "let data_ramp_max_v = 0",
+        *running_maximum("load_ramp_max_v", [f"load{row}" for row in range(ROWS)]),
+        *running_maximum("data_ramp_max_v", [f"data{column}" for column in range(COLUMNS)]),
+        'echo "ready_ramp_max_v = $&ready_ramp_max_v"',
+        'echo "load_ramp_max_v = $&load_ramp_max_v"',
+        'echo "data_ramp_max_v = $&data_ramp_max_v"',
+        "",
+    ]
+    if case == "read":
+        lines += [
+        "* Leg start-up on the reference node of column 0, whose level is the leg",
+        "* current times the reference leg's resistance. Clock edges and strobes",
+        "* kick the node for a few ns, so the search runs up to the first strobe",
+        "* and leaves out 3 ns after each clock edge.",
+        "meas tran t_enable when v(xmacro.mirror_en)=$&half rise=last",
+        "meas tran t_disable when v(xmacro.mirror_en)=$&half fall=last",
+        "meas tran t_first_strobe when v(xmacro.strobe)=$&half rise=1",
+        "let t_final = t_disable - 1n",
+        "meas tran reference_final find v(xmacro.xcolumn0.ref) at=$&t_final",
+        "let clock_phase = time - 5n - 10n * floor((time - 5n) / 10n)",
+        "let quiet = (time ge t_enable) * (time le t_first_strobe - 0.2n) * (clock_phase gt 3n)",
+        "let reference_outside = abs(v(xmacro.xcolumn0.ref) / reference_final - 1) gt 0.02",
+        "let mirror_start_ns = 1e9 * (vecmax(reference_outside * quiet * time) - t_enable)",
+        'echo "mirror_start_ns = $&mirror_start_ns"',
+        "",
+        ]
+    lines += [
         "* shadow latches against the pattern",
         "let bit_errors = 0",
     ]
     for bit in bits:
-        lines.append(f"meas tran shadow_q{bit} find v(shadow{bit}) at={check_ns:g}n")
+        lines.append(f"meas tran shadow_q{bit} find v(shadow{bit}) at=$&t_check")
         lines.append(f"let bit_errors = bit_errors + abs((shadow_q{bit} gt half) - (pattern_used eq {fuse_parity(bit)}))")
-    lines += ['echo "bit_errors = $&bit_errors"', ".endc", "", ".end", ""]
+    lines.append('echo "bit_errors = $&bit_errors"')
+    if case == "read":
+        lines += [
+            "",
+            "* Power-down current, in a run of its own with pd held high. With the",
+            "* default tolerances the clock's coupling currents integrate to tens of nA",
+            "* of false supply current, of either sign, against about 2 nA of leakage,",
+            "* so this run tightens them. The window is four whole clock periods.",
+            "alterparam release_time = 1u",
+            "reset",
+            "option abstol=1e-14 chgtol=1e-17",
+            f"tran 0.05n {PD_RUN_NS:g}n 0 0.5n",
+            f"meas tran supply_pd avg i(vdd_macro) from={PD_WINDOW_NS[0]:g}n to={PD_WINDOW_NS[1]:g}n",
+            "let pd_current_na = -supply_pd * 1e9",
+            'echo "pd_current_na = $&pd_current_na"',
+        ]
+    lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
@@ -147,5 +256,7 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("case", choices=CASES)
     parser.add_argument("target", type=Path)
+    parser.add_argument("--sequencer", type=Path, default=Path("build/sequencer/sequencer.spice"),
+                        help="synthesised sequencer, whose flops the states case holds")
     args = parser.parse_args()
-    args.target.write_text(deck(args.case))
+    args.target.write_text(deck(args.case, args.sequencer))

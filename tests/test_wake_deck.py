@@ -1,0 +1,72 @@
+# ==============================================================================
+# test_wake_deck.py: generated whole-macro decks
+# ==============================================================================
+
+import importlib.util
+import re
+
+import pytest
+
+from frafuse.center import ROOT
+
+CASES = ROOT / "tests" / "cases" / "wake_deck"
+
+specification = importlib.util.spec_from_file_location("wake_deck", ROOT / "bench" / "wake_deck.py")
+wake_deck = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(wake_deck)
+
+
+def levels(lines):
+    found = {}
+    for line in lines:
+        for node, level in re.findall(r"v\(([^)]+)\)=\{(\w+)\}", line):
+            found[node] = level
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Unfavourable flop states
+# ------------------------------------------------------------------------------
+
+def test_flop_states_set_and_clear():
+    found = levels(wake_deck.flop_states(CASES / "sequencer_flops.spice"))
+    assert len(found) == 4 * len(wake_deck.UNFAVOURABLE)
+
+    # ready (x44) held set, mirror_en (x36) held clear
+    assert found["xmacro.xsequencer.x44.a_1283_21#"] == "0"
+    assert found["xmacro.xsequencer.x44.a_1108_47#"] == "vdd"
+    assert found["xmacro.xsequencer.x36.a_1283_21#"] == "vdd"
+    assert found["xmacro.xsequencer.x36.a_1108_47#"] == "0"
+
+
+def test_flop_states_missing_flop_fails(tmp_path):
+    lines = (CASES / "sequencer_flops.spice").read_text().split("\n")
+    short = tmp_path / "short.spice"
+    short.write_text("\n".join(line for line in lines if not line.startswith("X44 ")))
+    with pytest.raises(ValueError, match="20 of the 21"):
+        wake_deck.flop_states(short)
+
+
+def test_flop_states_unknown_output_fails(tmp_path):
+    text = (CASES / "sequencer_flops.spice").read_text().replace(" ready sky130", " ready_early sky130")
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text(text)
+    with pytest.raises(ValueError, match="ready_early"):
+        wake_deck.flop_states(renamed)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def test_states_deck_releases_at_once():
+    text = wake_deck.deck("states", CASES / "sequencer_flops.spice")
+    assert "Vpd_source pd_source 0 0" in text
+    assert ".ic v(xmacro.rst_n)=0 v(xmacro.xheader.delay)=0" in text
+    assert "let t_release = 0" in text
+
+
+def test_read_deck_measures_power_down_after_the_read():
+    text = wake_deck.deck("read")
+    assert text.index('echo "bit_errors') < text.index("alterparam release_time = 1u") < text.index("pd_current_na =")
+    assert ".ic " not in text
