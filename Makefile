@@ -19,7 +19,7 @@ $(error CORNER=$(CORNER) is not a corner of frafuse; use one of: $(CORNERS))
 endif
 endif
 
-all: sequencer decks sizes
+all: sequencer decks sizes layout
 
 # ------------------------------------------------------------------------------
 # Sequencer: synthesis to kit cells and its transistor netlist
@@ -84,9 +84,12 @@ center:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Every configuration runs, and any that fails fails the target
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/frafuse.toml
+	status=0; for configuration in $(CONFIGURATIONS); do signoff run $$configuration || status=1; done; exit $$status
 
 clean:
 	rm -rf build
