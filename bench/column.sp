@@ -165,7 +165,7 @@ Rreference15 reference15 0 {ref_resistance}
 * ------------------------------------------------------------------------------
 
 .control
-save v(mirror_en) v(row0) v(row1) v(row2) v(row3) v(strobe) v(data) v(vvdd)
+save v(mirror_en) v(precharge) v(row0) v(row1) v(row2) v(row3) v(strobe) v(data) v(vvdd)
 + v(xcolumn.bl) v(xcolumn.ref) v(vbp) v(vbc) v(ibias) i(vprobe)
 tran 0.1n $&stop_time
 
@@ -236,6 +236,14 @@ let leg_outside = abs(i(vprobe)/leg_final - 1) gt 0.02
 let leg_window = (time ge t_enable) * (time le t_final)
 let mirror_start_ns = 1e9*(vecmax(leg_outside*leg_window*time) - t_enable)
 
+* Precharge landing: peak leg current over final, and its distance from final
+* as the precharge ends. The precharge buffer can cross half vdd while the
+* supply ramps, so the edge is looked for from mirror enable on.
+let leg_overshoot_pct = 100*(vecmax(i(vprobe)*leg_window)/leg_final - 1)
+meas tran t_precharge_end when v(precharge)=$&half fall=1 td=$&t_enable
+meas tran leg_landed find i(vprobe) at=$&t_precharge_end
+let leg_landing_pct = 100*abs(leg_landed/leg_final - 1)
+
 * Highest bitline level over the read. The bitline floats before cycle 0 and
 * the supply ramp lifts it, so the first nanosecond of park is left out.
 let read_window = (time ge t_enable + 1n) * (time le t_disable)
@@ -258,6 +266,8 @@ let data_errors = errors
 echo "differential_mv = $&differential_mv"
 echo "settling_ns = $&settling_ns"
 echo "mirror_start_ns = $&mirror_start_ns"
+echo "leg_overshoot_pct = $&leg_overshoot_pct"
+echo "leg_landing_pct = $&leg_landing_pct"
 echo "bitline_max_v = $&bitline_max_v"
 echo "data_errors = $&data_errors"
 .endc
