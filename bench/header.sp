@@ -30,7 +30,7 @@ Xpd_drive pd_host 0 0 vhost vhost pd sky130_fd_sc_hd__buf_2
 * Header and the gated domain
 * ------------------------------------------------------------------------------
 
-Xheader vdd vvdd 0 pd rst_n pd_header
+Xheader vdd vvdd 0 pd rst_n reset pd_header
 
 Rload   vvdd 0 {vdd/load_current}
 * gated domain: legs, latches, sequencer and lines

@@ -15,7 +15,7 @@
 * Power-down header and sequencer
 * ------------------------------------------------------------------------------
 
-Xheader vdd vvdd vss pd rst_n pd_header
+Xheader vdd vvdd vss pd rst_n reset pd_header
 
 Xsequencer clk rst_n mirror_en precharge park_q ref_sel_q row0_q row1_q row2_q row3_q strobe_q
 + load0_q load1_q load2_q load3_q ready_q vvdd vss sequencer
@@ -33,6 +33,19 @@ Xdrive_load1  load1_q   vss vss vvdd vvdd load1   sky130_fd_sc_hd__buf_4
 Xdrive_load2  load2_q   vss vss vvdd vvdd load2   sky130_fd_sc_hd__buf_4
 Xdrive_load3  load3_q   vss vss vvdd vvdd load3   sky130_fd_sc_hd__buf_4
 Xdrive_ready  ready_q   vss vss vvdd vvdd ready   sky130_fd_sc_hd__buf_4
+
+* Output clamps while the reset holds. Each outlasts a buf_4's pull-up at any
+* vvdd, and is off before the first load.
+XMclamp_ready ready reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclamp_load0 load0 reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclamp_load1 load1 reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclamp_load2 load2 reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclamp_load3 load3 reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Bias and sense columns

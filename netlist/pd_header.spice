@@ -2,7 +2,7 @@
 * pd_header.spice: power-down header, rail discharge and reset hold
 * ==============================================================================
 
-.subckt pd_header vdd vvdd vss pd rst_n
+.subckt pd_header vdd vvdd vss pd rst_n reset
 
 * ------------------------------------------------------------------------------
 * Power-down buffer, always on
@@ -172,5 +172,13 @@ XMreset_n1 rst_n     pd   vss       vss sky130_fd_pr__nfet_01v8     w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMreset_n2 rst_n     hold vss       vss sky130_fd_pr__nfet_01v8     w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Output clamp drive, high until rst_n rises. The gated output buffers follow
+* their undefined inputs part way up while vvdd ramps, so the macro's outputs
+* are held at vss by clamps on this line until the reset lifts.
+XMclamp_drive_p reset rst_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1   l=0.15
++ ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMclamp_drive_n reset rst_n vss vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends pd_header
