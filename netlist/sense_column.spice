@@ -27,22 +27,6 @@ Xreference ref ref_sel vss ref_leg
 * Latch
 * ------------------------------------------------------------------------------
 
-Xlatch vvdd vss bl ref strobe data sense_latch
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-* About 40 um of bitline and a matched reference route, and one column pitch
-* of each horizontal line.
-
-Cbitline_wire   bl      vss 6f
-Creference_wire ref     vss 6f
-Crow0_wire      row0    vss 2f
-Crow1_wire      row1    vss 2f
-Crow2_wire      row2    vss 2f
-Crow3_wire      row3    vss 2f
-Cstrobe_wire    strobe  vss 2f
-Cpark_wire      park    vss 2f
-Cref_sel_wire   ref_sel vss 2f
+Xlatch vvdd vss bl ref strobe ref_sel data sense_latch
 
 .ends sense_column

@@ -34,12 +34,14 @@ Each signal region is contacted by one stack at its channel end. The tail
 node crosses the pair's channel straight and is joined on a short bus below
 the pair. The drain track is the top track of the core channel, and the
 output inverters sit beside the cross-coupled pair. At the sizes of that time
-this gave 6.2 fF on each drain and 4.0 fF on each output. With the final
-sizes, which widen the cross-coupled PMOS to 8 um, 30 samples of the
+this gave 6.2 fF on each drain and 4.0 fF on each output. With the
+cross-coupled PMOS widened to 8 um and the tail still at 4 um, 30 samples of the
 extracted latch give a sigma of 4.81, 4.53 and 5.37 mV at tt, ss and ff
 (schematic 5.03, 4.79 and 5.39 mV) with no void, and a worst decision time of
 0.99, 1.71 and 0.70 ns (schematic 0.76, 1.33 and 0.54 ns). The extracted
-decision time stays about 30% longer than the schematic's.
+decision time stays about 30% longer than the schematic's. With the tail at
+6 um, as now, they give 4.99, 4.38 and 5.55 mV (tt, ss, ff) and decide in at
+most 1.56 ns at ss.
 
 Run
 ---
