@@ -11,7 +11,7 @@ START   ?= 0.5 0.55 0.2857 0.5556
 
 SEQUENCER_PORTS := clk rst_n mirror_en precharge park ref_sel row0 row1 row2 row3 strobe load0 load1 load2 load3 ready vvdd vss
 
-.PHONY: all sequencer decks sizes layout wake column crossings center test clean
+.PHONY: all sequencer decks sizes layout pictures wake column crossings center test clean
 
 ifneq ($(filter wake column,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),$(CORNERS)),)
@@ -61,6 +61,11 @@ layout: build/layout/sense_column.gds
 build/layout/sense_column.gds build/layout/sense_latch.gds &: $(wildcard layout/*.py) netlist/sizes.spice
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "KLAYOUT_PYTHON is not set: the layout needs a Python with the klayout module"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/draw.py netlist/sizes.spice build/layout
+
+# Pictures of both cells for the docs, committed; made by layout/picture.py
+pictures: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/sense_latch.gds doc/sense_latch.png
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/sense_column.gds doc/sense_column.png
 
 # ------------------------------------------------------------------------------
 # Benches while designing
