@@ -12,8 +12,11 @@ The plan of the macro was worked through by concrete cases before any circuit
 was drawn, and the faults below were shown on it. Each fix is in the plan in
 force, and no limit was eased. The last column names the bench or run that
 covers the case and what it showed, and it says so where that run has not been
-made yet. Figures come from the clean-clone CI run on commit 848751c (the same as on 4aff20e), on the
-schematic netlists with the sizes of netlist/sizes.spice.
+made yet. Figures in this section come from the clean-clone CI run on commit
+848751c (the same as on 4aff20e), on the schematic netlists with the sizes of
+netlist/sizes.spice. The same benches ran again in the clean-clone CI run on
+commit 207e851 with the sense column and latch extracted, and every row that
+they cover was met there; the README's results give those figures.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +132,142 @@ schematic netlists with the sizes of netlist/sizes.spice.
        read starts from that release.
      - the wake_power_up bench, supply ramped with pd high and then a full
        read: ran at tt with 0 bit errors, and at ss with 0 in an earlier run on commit bc33731 with the same netlists
+
+2 Review of the landed macro and of the layout plan
+---------------------------------------------------
+
+The landed macro was reviewed from its netlists, its waveforms at ss and ff
+and its mismatch runs (R15 to R17), and the plan of the drawn core, the model
+and the flow was reviewed by reading before any of it was built (R18 to R24).
+The last column names the bench or run that covers each case and whether it
+ran. Unless another run is named, figures come from the clean-clone CI run on commit 207e851 (2026-12-25), on the extracted
+sense column and sense latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and what it showed
+   * - R15
+     - With the 30 fixed seeds at ff (1.98 V, 85 C) the latch's offset sigma
+       was 8.14 mV against 8 mV, and the locked row ran at tt only.
+     - serious
+     - The cross-coupled PMOS and NMOS, whose mismatch reached the input
+       through a pair that gains only about three at its overdrive, are wider
+       and the NMOS longer; the tail is W = 6 um. The bisection deck finds
+       each flip point in ten strobes (see the notes on the latch offset and
+       on the latch decks).
+     - the project row latch_offset_ff (ff, 30 samples) and the locked
+       latch_offset (tt): ran; 5.59 mV at ff and 4.98 mV at tt,
+       extracted (4.99 mV at tt in signoff/sense_latch.toml). ss was run once with
+       ``signoff sim signoff/sense_latch.toml latch_offset --corner ss
+       --samples 30``: 4.38 mV extracted, lower than ff, so no row was added.
+   * - R16
+     - The precharge's helper followed the supply and the resistor corner, so
+       the leg current peaked 58 to 66% over its final value at ff and got no
+       help at ss.
+     - minor
+     - For the precharge cycle the lines leave the diode branch and are held
+       by a sixteen-fold copy of it, fed from ibias through a double copy and
+       a 1:8 NMOS mirror, so the lines sit at the diode's own current density
+       and the boost follows ibias (see the notes on the precharge).
+     - project rows precharge_overshoot and precharge_landing at every
+       corner: ran; overshoot 4.18% at most (ff), landing 3.03% at
+       most (sf).
+   * - R17
+     - ready, mirror_en and precharge rose to 0.3 to 0.4 V while vvdd ramped,
+       and data went to vdd before the first strobe because the SR latches
+       powered up set.
+     - minor
+     - ready and load[3:0] are clamped to vss by NMOS switches that the
+       always-on reset drives. The latch's NAND takes enable (ref_sel) as a
+       third input, which holds data low outside the read (see the note on
+       the latch's power-up).
+     - project rows ready_during_ramp, load_during_ramp and
+       data_during_ramp at every corner, at most 0.5 V: ran; 3.3 mV,
+       3.2 mV and 0.307 V at most (ff, ff and sf); data's level is the
+       column latches' output while vvdd is still under the devices'
+       thresholds.
+   * - R18
+     - Under a layout fault signoff reaches only nets labelled in the top
+       cell, so a fault could end in an error rather than a caught figure.
+     - serious
+     - Every port and both probed nets (bl, ref) are labelled on metal in
+       sense_column's top cell. The plan's example fault, a reference
+       resistor body drawn short, fails LVS as well as DRC here, because
+       signoff's LVS compares the resistor's length, so the planted layout
+       fault is a slip that leaves out the matching met2 pads on the
+       reference side.
+     - the fault reference_pads_missing in signoff/sense_column.toml: ran in
+       CI, caught by wire_mismatch. Run once by hand with ``signoff run
+       signoff/sense_column.toml --only drc,lvs,spec`` on a patched copy: DRC
+       and LVS passed and wire_mismatch read 1.091 fF against 1 fF. The
+       extracted column ran at every corner.
+   * - R19
+     - The drawn latch was judged by the sigma only, which misses an offset
+       that every sample shares, such as one from an ABBA strip that gives
+       one side both outer drains.
+     - serious
+     - The input pair is a common-centroid quad in two rows, AABB over BBAA,
+       in which each side has one drain region between its own two gates in
+       each row, so both halves see the same drain regions and neighbours.
+     - the project row column_mismatch_read (column bench, 30 samples at ff
+       and ss, extracted): ran; 0 data errors in all 60. The latch's mean
+       offset, extracted against schematic, from the sample runs of
+       ``signoff sim ... latch_offset --samples 30``: 11.85 against
+       12.76 mV at tt, 18.62 against 19.69 mV at ff, 3.10 against 3.73 mV
+       at ss. The datasheet is not built yet (next issue), so the mean is not
+       given there.
+   * - R20
+     - The wake runs simulated about 500 ns of idle after ready, and the
+       drawn core and its checks would take CI to about 30 minutes.
+     - serious
+     - Each wake run stops 5 ns after ready, or at its 1 us limit when ready
+       never rises.
+     - one extracted ss wake run timed before landing: about 3 CPU-minutes
+       (``signoff sim signoff/frafuse.toml wake --corner ss,ff``, four runs in
+       11.8 CPU-minutes on two cores). CI: make test took 906 s on 8 cores, 78.4 CPU-minutes, of which the ten
+       wake runs took 49.3 (4.9 a run, 6.6 at most at sf).
+   * - R21
+     - Once the column and the latch have layout keys, a patch to their
+       schematics changes nothing that is simulated.
+     - serious
+     - Circuit faults go into blocks that stay schematic, or into sizes.spice
+       with the fault's build remaking the layout.
+     - delay_resistor_short (pd_header, schematic) caught by reset_hold, and
+       reference_pads_missing (layout) caught by wire_mismatch: ran in CI,
+       both caught with the layout in place. The model-moving circuit fault
+       is not built yet (next issue).
+   * - R22
+     - The sequencer's bench around the model had no corner and no block
+       runs of its own.
+     - serious
+     - That bench becomes a command bench at tt that runs the block
+       simulations for its parameters before Icarus.
+     - not built yet: the model and that bench come with the next issue.
+   * - R23
+     - If drawn dummy gates hung on vbp or vbc, the macro would start up more
+       slowly than the column bench shows.
+     - minor
+     - Every dummy gate is tied to its rail, and the wake bench prints the
+       macro's leg start-up from column 0.
+     - mirror_startup (column bench) and mirror_startup_macro (wake bench):
+       ran; column 26.25 ns and wake 27.30 ns at ss, column 20.72 ns and
+       wake 18.96 ns at ff, within 5 ns of each other. At tt they differ by
+       7.6 ns (22.51 and 14.92 ns) and at fs by 4.1 ns. At tt the
+       column bench's figure is the leg current's last excursion out of the
+       2% band, 2.3 ns after the precharge ends (precharge end 120.25 ns,
+       start 122.51 ns), and the wake bench leaves out the 3 ns after each
+       clock edge, the one that ends the precharge among them, and reads the
+       reference node rather than the leg current. This was not looked into further.
+   * - R24
+     - The plan claimed that the flow's netlist passing the logic bench showed
+       the routed logic behaves as the simulated netlist.
+     - minor
+     - The claim is dropped, and the datasheet will say that the whole-macro
+       benches simulate the synthesis netlist.
+     - none needed; the datasheet is not built yet (next issue).

@@ -1,6 +1,6 @@
 # frafuse
 
-frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At every wake-up it reads four rows of sixteen fuses into the host's shadow latches (column-gain and black-level trim), raises ready, and is then powered down completely until the next frame. It runs from 1.62 to 1.98 V over -20 to 85 C. Each column compares its fuse leg against a res_high_po reference leg carrying the same mirrored read current, and a PMOS-input StrongARM latch resolves the two sense nodes, which stay below 0.4 V. The read current, the reference resistance, the row-select width and the latch input-pair width are centred by feasible-region approximation with convex polytopes (`make center`).
+frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At every wake-up it reads four rows of sixteen fuses into the host's shadow latches (column-gain and black-level trim), raises ready, and is then powered down completely until the next frame. It runs from 1.62 to 1.98 V over -20 to 85 C. Each column compares its fuse leg against a res_high_po reference leg carrying the same mirrored read current, and a PMOS-input StrongARM latch resolves the two sense nodes, which stay below 0.4 V. The read current, the reference resistance, the row-select width and the latch input-pair width are centred by feasible-region approximation with convex polytopes (`make center`). The sense column and its latch are drawn with a klayout.db script (`make layout`), DRC and LVS clean, and every bench that uses them simulates their extracted netlists.
 
 ```
  vdd   pd                      ibias          clk
@@ -31,30 +31,67 @@ frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At ever
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/frafuse.toml` in the clean-clone CI run on commit 848751c (2026-12-25), which printed the same figures as the runs on 4aff20e and c21bc6b. Every figure is from the schematic netlists with the sizes of netlist/sizes.spice, and none yet from an extracted layout. Each is the worst over the conditions given.
+The figures below come from `signoff run` on the three configurations in the clean-clone CI run on commit 207e851 (2026-12-25). Each is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense latch with the other blocks and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
 
-| Row | Limit | Figure | Conditions |
-|---|---|---|---|
-| read_typical | 0 bits wrong | 0 | tt, checkerboard and complement |
-| read_corners | 0 bits wrong | 0 | tt, ss, ff, sf, fs, both patterns |
-| wake_time | at most 1000 ns | 325.5 ns (ss) | every corner, both patterns |
-| wake_time_stretch | at most 300 ns | 325.5 ns (ss), missed | stretch row, gates nothing |
-| read_energy | at most 1.1 nJ | 0.560 nJ | tt |
-| pd_current | at most 200 nA | 2.07 nA | ff, 1.98 V, 85 C, clock running |
-| sense_differential | at least 50 mV | 80.4 mV (ff) | every corner |
-| sense_settling | at most 15 ns | 2.29 ns | ss at -20 C and 85 C |
-| mirror_startup | at most 40 ns | 33.2 ns (ff) | every corner |
-| latch_offset | sigma at most 8 mV | 6.26 mV | tt, 30 fixed-seed samples |
-| model_settling_agreement | at most 15% | not built yet | tt |
-| sequencer_bench_failures | 0 checks | 0 | Icarus, RTL |
-| sequencer_reset_unknowns | 0 outputs | 0 | Icarus, RTL |
-| sequencer_route_violations, sequencer_setup_slack, sequencer_hold_slack | 0, at least 0 ns | not built yet | stock flow |
+| Row | Limit | Figure | Netlist | Conditions |
+|---|---|---|---|---|
+| read_typical | 0 bits wrong | 0 | extracted core | tt, checkerboard and complement |
+| read_corners | 0 bits wrong | 0 | extracted core | tt, ss, ff, sf, fs, both patterns |
+| wake_time | at most 1000 ns | 325.5 ns (ss) | extracted core | every corner, both patterns |
+| wake_time_stretch | at most 300 ns | 325.5 ns (ss), missed | extracted core | stretch row, gates nothing |
+| read_energy | at most 1.1 nJ | 0.593 nJ | extracted core | tt |
+| pd_current | at most 200 nA | 2.16 nA | extracted core | ff, 1.98 V, 85 C, clock running |
+| sense_differential | at least 50 mV | 83.6 mV (ff) | extracted, and extracted core | every corner |
+| sense_settling | at most 15 ns | 1.31 ns | extracted core | ss at -20 C and 85 C |
+| mirror_startup | at most 40 ns | 26.8 ns (sf) | extracted core | every corner |
+| latch_offset | sigma at most 8 mV | 4.99 mV (extracted), 4.98 mV (extracted core) | extracted, and extracted core | tt, 30 fixed-seed samples |
+| model_settling_agreement | at most 15% | not built yet | | tt |
+| sequencer_bench_failures | 0 checks | 0 | RTL | Icarus |
+| sequencer_reset_unknowns | 0 outputs | 0 | RTL | Icarus |
+| sequencer_route_violations, sequencer_setup_slack, sequencer_hold_slack | 0, at least 0 ns | not built yet | | stock flow |
 
-The rows of the design review that the project adds are met in the same run. They cover the leg current's flatness (0.27% at most), the bias pin (0.354 V at sf), the differential at the resistor crossings (75.8 mV at ff and -20 C), the header's drop (25.9 mV at sf) and off current (2.18 nA at ff), the rail and reset timing, the latch's decision (1.09 ns at ss), and a read after a 5 ns pd pulse and after a supply ramp (0 bits wrong at tt). The parts not built yet are listed in signoff/pending.
+The project's own rows, from the design review, are met in the same run:
+
+| Row | Limit | Figure | Netlist | Conditions |
+|---|---|---|---|---|
+| leg_flatness | at most 1% | 0.268% (fs) | schematic | every corner |
+| ibias_pin | at least 0.25 V | 0.354 V (sf) | schematic | every corner |
+| sense_differential_crossings | at least 50 mV | 78.9 mV (ff, -20 C) | extracted core | ss and ff at -20 C and 85 C |
+| precharge_overshoot | at most 10% | 4.18% (ff) | extracted core | every corner |
+| precharge_landing | at most 10% | 3.03% (sf) | extracted core | every corner |
+| latch_offset_ff | sigma at most 8 mV | 5.59 mV | extracted core | ff, 30 fixed-seed samples |
+| column_mismatch_read | 0 data errors | 0 in 60 samples | extracted core | ff and ss, 30 fixed-seed samples each |
+| wire_mismatch | at most 1 fF | 0.776 fF (bl 17.58, ref 16.81 fF) | extracted | every corner |
+| header_drop | at most 30 mV | 25.5 mV | schematic | ss |
+| header_off_current | at most 180 nA | 2.19 nA | schematic | ff |
+| rail_up | at most 10 ns | 6.80 ns (ss) | schematic | every corner |
+| reset_hold | at least 50 ns | 59.6 ns (sf) | schematic | every corner |
+| pd_pulse_reset | reset and full hold | met | schematic | every corner |
+| latch_decision | at most 2 ns | 1.49 ns (ss) | extracted core | every corner |
+| pd_pulse_read, power_up_read | 0 bits wrong | 0 | extracted core | tt |
+| ready_during_ramp, load_during_ramp | at most 0.5 V | 3.3 and 3.2 mV (ff) | extracted core | every corner, both patterns |
+| data_during_ramp | at most 0.5 V | 0.307 V (sf) | extracted core | every corner, both patterns |
+| mirror_startup_macro | at most 40 ns | 27.3 ns (ss) | extracted core | every corner, both patterns |
+| unfavourable_states_read, unfavourable_states_ready | 0 bits, at most 1000 ns | 0, 325.9 ns (ss) | extracted core | ss and sf |
+
+Both drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and both of their configurations end SIGNOFF PASS. The planted faults delay_resistor_short (pd_header) and reference_pads_missing (the column's layout) are caught by reset_hold and wire_mismatch. CI took 906 s for `make test` on 8 cores.
+
+The schematic and the extracted core differ as below. The schematic figures come from `signoff sim signoff/frafuse.toml column latch_timing --corner tt,ss,ff,sf,fs --schematic` and from `signoff sim signoff/sense_latch.toml latch_offset --corner C --samples 30`, with and without `--schematic`, on commit 207e851; the extracted ones from the CI run, except the latch's at ff and ss, which come from those latch runs.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| sense_differential, tt and ff | 91.1 and 80.4 mV | 93.5 and 83.6 mV |
+| sense_settling, ss at -20 C and 85 C | 1.40 and 0.58 ns | 1.31 and 1.18 ns |
+| mirror_startup, sf | 26.8 ns | 26.8 ns |
+| latch_offset sigma, tt, ff, ss | 5.16, 5.61, 4.83 mV | 4.99, 5.55, 4.38 mV |
+| latch mean offset, tt, ff, ss | 12.8, 19.7, 3.7 mV | 11.9, 18.6, 3.1 mV |
+| latch_decision, ss | 1.15 ns | 1.49 ns |
+
+The read current rises 2.7% in the drawn legs, whose fingers lie in another model bin than the schematic's single device (see the design-failure note on narrow leg fingers), and the drawn latch decides about 30% more slowly because of its wiring. The wake benches were not run on the schematic netlists for this table. The parts not built yet are listed in signoff/pending.
 
 ## 2 Ports
 
-The macro's pins are listed below. Every output comes from the gated domain, is forced low by the reset as soon as pd rises, and then sits at 0 V.
+The macro's pins are listed below. Every output comes from the gated domain and is low whenever it carries nothing. From pd's rise until the reset hold ends after pd falls, ready and load[3:0] are clamped to vss by NMOS switches that the always-on reset drives, so they stay low while vvdd ramps. data[15:0] are held low by each column's latch while ref_sel is low, that is outside the read and through the rail ramp; during the read data[c] holds the result of the last row strobed, and it is valid for the host while that row's load is high. The highest levels of ready, each load and data between release and the reset's end are printed by the wake bench and held below 0.5 V, under the host's low input threshold of 0.35 vdd at 1.62 V.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -78,11 +115,11 @@ The tests and the sign-off:
 
     make test
 
-`make column CORNER=ss` runs the single-column bench, and `make center` re-centres the sizes (tens of minutes, outside CI). CORNER is one of tt, ss, ff, sf and fs.
+`make column CORNER=ss` runs the single-column bench, and `make center` re-centres the sizes (tens of minutes, outside CI). CORNER is one of tt, ss, ff, sf and fs. `make layout` draws the sense latch and the sense column into build/layout/ (GDS, never committed), `make pictures` renders them into doc/sense_latch.png and doc/sense_column.png, which are committed and made by layout/picture.py, and `make crossings` runs the header, column_dc and column benches at the crossings of the ranges (outside CI, recorded in the note on corner crossings in doc/).
 
 ## 4 Tools
 
-The project needs these tools on the path: `signoff` (the project's sign-off), ngspice, Yosys with read_slang, Icarus Verilog, Python 3.11 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/frafuse.toml` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs these tools on the path: `signoff` (the project's sign-off), ngspice, Yosys with read_slang, Icarus Verilog, Magic and netgen (which signoff runs for DRC, extraction and LVS), Python 3.11 with numpy and pytest, a Python with KLayout's klayout module named by `$PYTHON_EXE`, and the SKY130 kit under `$PDK_ROOT`. Each of the three configurations in signoff/ (frafuse, sense_latch and sense_column) prints a verdict on the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## 5 Repository
 
@@ -90,9 +127,10 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a file, and sizes.spice with its record from make center |
 | rtl/ | the wake-up sequencer |
+| layout/ | the klayout.db script that draws the sense latch and the sense column, and the picture writer |
 | flow/ | the synthesis script |
 | bench/ | ngspice decks, the sequencer testbench, and the generator of the wake decks |
-| frafuse/ | make center, the polytope search, the sequencer netlist writer |
+| frafuse/ | make center, the polytope search, the sequencer netlist writer, the crossings runner, the wire-capacitance reader of the extracted column |
 | tests/ | pytest, with cases/ and faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review and the notes on design failures |
+| signoff/ | the configurations of the macro and of the two drawn blocks, the locked limits and the pending list |
+| doc/ | the design review, the corner crossings, the notes on design failures, and the layout pictures |
