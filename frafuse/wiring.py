@@ -4,19 +4,17 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+from .units import spice_number
 
 
 def value(text):
-    match = NUMBER.match(text)
-    if match is None or match[2][:1].lower() not in SCALE:
-        raise ValueError(f"not a capacitance: {text}")
-    return float(match[1]) * SCALE[match[2][:1].lower()]
+    try:
+        return spice_number(text)
+    except ValueError:
+        raise ValueError(f"not a capacitance: {text}") from None
 
 
 def subcircuit(lines, name):

@@ -10,14 +10,15 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from frafuse.units import spice_number  # noqa: E402
+
 from column import draw_sense_column
 from latch import draw_sense_latch
 
 # ------------------------------------------------------------------------------
 # Sizes from the .param lines of sizes.spice
 # ------------------------------------------------------------------------------
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 OPERATORS = {
     ast.Add: operator.add,
@@ -28,13 +29,6 @@ OPERATORS = {
     ast.USub: operator.neg,
     ast.UAdd: operator.pos,
 }
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip(), re.IGNORECASE)
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
 
 
 def evaluate(text, known):
