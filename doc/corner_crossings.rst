@@ -17,7 +17,7 @@ res high is the locked ss corner itself.
 
 ``make crossings`` (frafuse/crossings.py, make center's kept simulators) ran
 the header, column_dc and column benches at the five conditions below, on the
-schematic netlists and the sizes of the commit that adds this table. It
+schematic netlists and the sizes of commit 207e851. It
 simulates the schematic of the column and the latch, because it takes its
 cells from netlist/ and not from signoff's extraction. The latch was run with
 its 30 fixed-seed mismatch samples at ff, 1.62 V, 85 C, extracted, with

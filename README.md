@@ -31,7 +31,7 @@ frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At ever
 
 ## 1 Results
 
-The figures below come from `signoff run` on the three configurations in the clean-clone CI run on commit 207e851 (2026-12-25). Each is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense latch with the other blocks and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
+The figures below come from `signoff run` on the three configurations in the clean-clone CI run on commit 207e851 (2026-12-25); the clean-clone CI run on commit f1bee5c, which changed only how SPICE numbers are read, printed the same figures. Each is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense latch with the other blocks and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
 
 | Row | Limit | Figure | Netlist | Conditions |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The project's own rows, from the design review, are met in the same run:
 | mirror_startup_macro | at most 40 ns | 27.3 ns (ss) | extracted core | every corner, both patterns |
 | unfavourable_states_read, unfavourable_states_ready | 0 bits, at most 1000 ns | 0, 325.9 ns (ss) | extracted core | ss and sf |
 
-Both drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and both of their configurations end SIGNOFF PASS. The planted faults delay_resistor_short (pd_header) and reference_pads_missing (the column's layout) are caught by reset_hold and wire_mismatch. CI took 906 s for `make test` on 8 cores.
+Both drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and both of their configurations end SIGNOFF PASS. The planted faults delay_resistor_short (pd_header) and reference_pads_missing (the column's layout) are caught by reset_hold and wire_mismatch. CI took 906 s for `make test` on 8 cores on 207e851, and 874 s on f1bee5c.
 
 The schematic and the extracted core differ as below. The schematic figures come from `signoff sim signoff/frafuse.toml column latch_timing --corner tt,ss,ff,sf,fs --schematic` and from `signoff sim signoff/sense_latch.toml latch_offset --corner C --samples 30`, with and without `--schematic`, on commit 207e851; the extracted ones from the CI run, except the latch's at ff and ss, which come from those latch runs.
 
