@@ -11,9 +11,9 @@ START   ?= 0.5 0.55 0.2857 0.5556
 
 SEQUENCER_PORTS := clk rst_n mirror_en precharge park ref_sel row0 row1 row2 row3 strobe load0 load1 load2 load3 ready vvdd vss
 
-.PHONY: all sequencer decks sizes layout pictures wake column crossings center test clean
+.PHONY: all sequencer decks sizes layout pictures wake column model flow datasheet crossings center test clean
 
-ifneq ($(filter wake column,$(MAKECMDGOALS)),)
+ifneq ($(filter wake column model,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error CORNER=$(CORNER) is not a corner of frafuse; use one of: $(CORNERS))
 endif
@@ -76,6 +76,29 @@ wake: all
 
 column: all
 	signoff sim signoff/frafuse.toml column --corner $(CORNER) --out build/sim/column-$(CORNER)
+
+# Block simulations at the corner, then the model against the transistor column
+model: all
+	signoff sim signoff/frafuse.toml model --corner $(CORNER) --out build/sim/model-$(CORNER)
+
+# ------------------------------------------------------------------------------
+# Stock OpenROAD flow of the sequencer, in build/flow
+# ------------------------------------------------------------------------------
+
+flow:
+	flow/stock_flow.sh build/flow
+
+# ------------------------------------------------------------------------------
+# Datasheet from the sign-off runs of make test, with its figures
+# ------------------------------------------------------------------------------
+
+DATASHEET ?= doc/datasheet.md
+FIGURES   ?= doc
+
+datasheet:
+	mkdir -p $(dir $(DATASHEET)) $(FIGURES)
+	$(PYTHON) -m frafuse.datasheet --run build/signoff/frafuse --column build/signoff/sense_column \
+		--latch build/signoff/sense_latch --out $(DATASHEET) --figures $(FIGURES)
 
 # Header, column_dc and column at the crossings of the ranges, outside CI
 crossings: all

@@ -270,6 +270,26 @@ echo "leg_overshoot_pct = $&leg_overshoot_pct"
 echo "leg_landing_pct = $&leg_landing_pct"
 echo "bitline_max_v = $&bitline_max_v"
 echo "data_errors = $&data_errors"
+
+* Waveforms for the datasheet, on a 0.2 ns grid in the run folder. The grid
+* gets a plot of its own, and the tran plot and wrdata's defaults are restored
+* afterwards for any lines added below.
+set waveform_plot = $curplot
+let waveform_end = time[length(time) - 1]
+compose waveform_time start=0 stop=$&waveform_end step=0.2n
+setplot new
+let time = {$waveform_plot}.waveform_time
+setscale time
+let bl = interpolate({$waveform_plot}.v(xcolumn.bl))
+let ref = interpolate({$waveform_plot}.v(xcolumn.ref))
+let strobe = interpolate({$waveform_plot}.v(strobe))
+let data = interpolate({$waveform_plot}.v(data))
+set wr_singlescale
+set wr_vecnames
+wrdata column_waveforms.txt bl ref strobe data
+unset wr_singlescale
+unset wr_vecnames
+setplot $waveform_plot
 .endc
 
 .end

@@ -1,11 +1,12 @@
 #!/bin/sh
 # ==============================================================================
-# sequencer_bench.sh: runs the sequencer testbench in Icarus
+# sequencer_bench.sh: sequencer testbench and a read through the model
 # ==============================================================================
 # Run from the project's root, as "bench/sequencer_bench.sh" for the RTL or
 # "bench/sequencer_bench.sh gates" for the synthesised netlist on the kit's
-# functional cell models. Exits non-zero when the simulation doesn't run to
-# its end.
+# functional cell models. Under signoff the RTL also drives the read-path
+# model, whose parameters come from block simulations at signoff's corner.
+# Exits non-zero when a simulation doesn't run to its end.
 
 set -eu
 
@@ -23,11 +24,33 @@ case "${1:-rtl}" in
     exit 2 ;;
 esac
 
+# ------------------------------------------------------------------------------
+# Sequence, reset and glitch checks
+# ------------------------------------------------------------------------------
+
 # shellcheck disable=SC2086
 iverilog -g2012 -Wall -Wno-timescale -o "$work/sequencer_tb.vvp" $design bench/sequencer_tb.sv
 vvp -n "$work/sequencer_tb.vvp" > "$work/sequencer_tb.log"
-cat "$work/sequencer_tb.log"
+grep -v '^failures = \|^unknown_outputs = ' "$work/sequencer_tb.log" || true
 
 # a run cut short prints no figures
-grep -q '^failures = [0-9]' "$work/sequencer_tb.log"
-grep -q '^unknown_outputs = [0-9]' "$work/sequencer_tb.log"
+sequence_failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$work/sequencer_tb.log")
+unknown_outputs=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$work/sequencer_tb.log")
+test -n "$sequence_failures" && test -n "$unknown_outputs"
+
+# ------------------------------------------------------------------------------
+# Whole read through the model
+# ------------------------------------------------------------------------------
+
+read_failures=0
+if [ -n "${SIGNOFF_HEADER:-}" ]; then
+  python3 -m frafuse.model_bench --read > "$work/read.log"
+  cat "$work/read.log"
+  read_failures=$(sed -n 's/^model_read_failures = \([0-9][0-9]*\)$/\1/p' "$work/read.log")
+  test -n "$read_failures"
+else
+  echo "no corner from signoff: the read through the model is left out"
+fi
+
+echo "unknown_outputs = $unknown_outputs"
+echo "failures = $((sequence_failures + read_failures))"

@@ -12,6 +12,11 @@ PD_RUN_NS = 130.0
 PD_WINDOW_NS = (45.0, 125.0)
 READ_NS = 1050.0
 
+# nodes of the read case's waveform file, the macro's pins and inner nodes
+WAVEFORM_PINS = ["pd", "load0", "load1", "load2", "load3", "ready"]
+WAVEFORM_NODES = ["pd", "vvdd", "rst_n", "mirror_en", "precharge", "row0", "row1", "row2", "row3", "strobe",
+                  "load0", "load1", "load2", "load3", "ready"]
+
 # Each case: title, supply ramp (ns, 0 for none), power-down release, and an
 # optional pd pulse (start after release, width) that must restart the read.
 # The operating point is the power-down state, so release can come early.
@@ -73,6 +78,33 @@ def flop_states(sequencer):
     if len(levels) != 4 * len(UNFAVOURABLE):
         raise ValueError(f"{sequencer} holds {len(levels) // 4} of the {len(UNFAVOURABLE)} flops")
     return [".ic " + " ".join(levels[index:index + 4]) for index in range(0, len(levels), 4)]
+
+
+def waveform_probe(node):
+    return f"v({node})" if node in WAVEFORM_PINS else f"v(xmacro.{node})"
+
+
+def waveforms():
+    """Lines that write the read's control signals on a 0.5 ns grid into the run folder."""
+    vectors = [f"let {node} = interpolate({{$waveform_plot}}.{waveform_probe(node)})" for node in WAVEFORM_NODES]
+    return [
+        "",
+        "* Waveforms for the datasheet, thinned onto a grid in a plot of their own,",
+        "* after which the read's plot and wrdata's defaults are restored.",
+        "set waveform_plot = $curplot",
+        "let waveform_end = time[length(time) - 1]",
+        "compose waveform_time start=0 stop=$&waveform_end step=0.5n",
+        "setplot new",
+        "let time = {$waveform_plot}.waveform_time",
+        "setscale time",
+        *vectors,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata wake_waveforms.txt {' '.join(WAVEFORM_NODES)}",
+        "unset wr_singlescale",
+        "unset wr_vecnames",
+        "setplot $waveform_plot",
+    ]
 
 
 def deck(case="read", sequencer=None):
@@ -143,7 +175,10 @@ def deck(case="read", sequencer=None):
     outputs = ["ready"] + [f"load{row}" for row in range(ROWS)] + [f"data{column}" for column in range(COLUMNS)]
     probes = ["v(vdd)", "v(pd)", "v(pattern_level)", "i(vdd_macro)", "v(xmacro.rst_n)", "v(xmacro.mirror_en)",
               "v(xmacro.strobe)", "v(xmacro.xcolumn0.ref)"]
-    saved = " ".join(probes + [f"v({name})" for name in outputs] + [f"v(shadow{bit})" for bit in bits])
+    probes += [f"v({name})" for name in outputs] + [f"v(shadow{bit})" for bit in bits]
+    if case == "read":
+        probes += [probe for probe in map(waveform_probe, WAVEFORM_NODES) if probe not in probes]
+    saved = " ".join(probes)
     lines += [
         "",
         "* " + "=" * 78,
@@ -234,6 +269,7 @@ def deck(case="read", sequencer=None):
         lines.append(f"let bit_errors = bit_errors + abs((shadow_q{bit} gt half) - (pattern_used eq {fuse_parity(bit)}))")
     lines.append('echo "bit_errors = $&bit_errors"')
     if case == "read":
+        lines += waveforms()
         lines += [
             "",
             "* Power-down current, in a run of its own with pd held high. With the",

@@ -220,8 +220,7 @@ sense column and sense latch.
        offset, extracted against schematic, from the sample runs of
        ``signoff sim ... latch_offset --samples 30``: 11.85 against
        12.76 mV at tt, 18.62 against 19.69 mV at ff, 3.10 against 3.73 mV
-       at ss. The datasheet is not built yet (next issue), so the mean is not
-       given there.
+       at ss. The datasheet gives the mean beside the sigma.
    * - R20
      - The wake runs simulated about 500 ns of idle after ready, and the
        drawn core and its checks would take CI to about 30 minutes.
@@ -240,15 +239,25 @@ sense column and sense latch.
        with the fault's build remaking the layout.
      - delay_resistor_short (pd_header, schematic) caught by reset_hold, and
        reference_pads_missing (layout) caught by wire_mismatch: ran in CI,
-       both caught with the layout in place. The model-moving circuit fault
-       is not built yet (next issue).
+       both caught with the layout in place. mirror_diode_wide (mirror_bias,
+       schematic, the diode drawn at twice its width) halves the read current
+       and is caught by the model bench's project row model_differential
+       (47.5 mV against 50 mV at tt in a run by hand on a patched copy with
+       the drawn core in place), and strobe_in_select_cycle (rtl/sequencer.sv)
+       by sequencer_bench_failures: both are [[fault]] entries that CI runs.
    * - R22
      - The sequencer's bench around the model had no corner and no block
        runs of its own.
      - serious
      - That bench becomes a command bench at tt that runs the block
        simulations for its parameters before Icarus.
-     - not built yet: the model and that bench come with the next issue.
+     - sequencer_bench_failures and sequencer_reset_unknowns at tt: the
+       command runs the three block decks of the model bench (sense nodes and
+       select, leg start-up and row edges, latch) on signoff's header and
+       netlist, then the sequencer testbench and a read of the checkerboard
+       and its complement through the sequencer RTL and the model. Its log
+       holds the block runs. A slip that halves the read current moves both
+       benches alike (mirror_diode_wide).
    * - R23
      - If drawn dummy gates hung on vbp or vbc, the macro would start up more
        slowly than the column bench shows.
@@ -268,6 +277,9 @@ sense column and sense latch.
      - The plan claimed that the flow's netlist passing the logic bench showed
        the routed logic behaves as the simulated netlist.
      - minor
-     - The claim is dropped, and the datasheet will say that the whole-macro
+     - The claim is dropped, and the datasheet says that the whole-macro
        benches simulate the synthesis netlist.
-     - none needed; the datasheet is not built yet (next issue).
+     - none needed; the datasheet's section on the sequencer netlist says
+       so. The routed netlist passes the sequencer testbench on the kit's
+       functional cell models (project rows sequencer_final_netlist and
+       sequencer_final_unknowns of the sequencer_flow bench).

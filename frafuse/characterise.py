@@ -1,0 +1,176 @@
+# ==============================================================================
+# characterise.py: block simulations for the read-path model
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from frafuse.measure import (MeasureError, crossing, fall_time, read_waveform, rise_time,
+                             start_time_constant)
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "bench" / "model"
+LATCH_SWEEP = ROOT / "bench" / "latch_sweep.spice"
+
+# probe frequency of the node admittances
+FREQUENCY = 100e6
+
+# the blown fuse on row 1 of the nodes deck
+BLOWN_FUSE = 5e3
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+def signoff_files():
+    """The corner's header and the cells' netlist that signoff hands a command."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set: run this through signoff") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"no file {path}")
+    return header, netlist
+
+
+def run_deck(name, body, folder, header, netlist):
+    """Run one deck in folder and return the figures that it echoes."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{name}: block simulation for the read-path model\n"
+                    f".include {header}\n.include {netlist}\n.include {body}\n.end\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0 or re.search(r"^\s*Error|fatal|aborted", text, re.MULTILINE | re.IGNORECASE):
+        raise SimulationError(f"{name} failed, see {log}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{name}: {line.strip()!r} is not a figure") from None
+    return figures
+
+
+def need(figures, names, deck):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"{deck} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+# ------------------------------------------------------------------------------
+# Parameters from the figures
+# ------------------------------------------------------------------------------
+
+def node_capacitance(real, imaginary):
+    """Capacitance and conductance of a node from its impedance at FREQUENCY."""
+    impedance = complex(real, imaginary)
+    if impedance == 0:
+        raise MeasureError("zero node impedance")
+    admittance = 1 / impedance
+    capacitance = admittance.imag / (2 * math.pi * FREQUENCY)
+    if capacitance <= 0:
+        raise MeasureError(f"node impedance {real:g}{imaginary:+g}j is not capacitive")
+    return capacitance, admittance.real
+
+
+def coupling_capacitance(transfer, node_impedance):
+    """Capacitance from a driven line into a node, from the node's response to a
+    unit line voltage and the node's own impedance."""
+    current = transfer / node_impedance
+    return current.imag / (2 * math.pi * FREQUENCY)
+
+
+def select_threshold(on_resistance, overdrive, low_resistance, low_overdrive):
+    """Threshold of G = k (v_gs - v_t) through two gate-to-source voltages."""
+    high, low = 1 / on_resistance, 1 / low_resistance
+    if not (high > low > 0 and overdrive > low_overdrive):
+        raise MeasureError("the select does not conduct more with more gate drive")
+    return overdrive - high * (overdrive - low_overdrive) / (high - low)
+
+
+def parameters_from(nodes, startup, latch, vdd):
+    bitline_v, fuse_v, reference_v = need(nodes, ["bitline_v", "fuse_v", "reference_v"], "nodes")
+    leg_current = fuse_v / BLOWN_FUSE
+    if not leg_current > 0:
+        raise MeasureError(f"leg current {leg_current:g} A")
+    on_resistance = (bitline_v - fuse_v) / leg_current
+    low_bitline, low_fuse = need(nodes, ["gate_low_bitline_v", "gate_low_fuse_v"], "nodes")
+    threshold = select_threshold(on_resistance, vdd - fuse_v,
+                                 (low_bitline - low_fuse) / (low_fuse / BLOWN_FUSE), 0.75 * vdd - low_fuse)
+
+    bitline_z = complex(*need(nodes, ["bitline_z_real", "bitline_z_imag"], "nodes"))
+    reference_z = complex(*need(nodes, ["reference_z_real", "reference_z_imag"], "nodes"))
+    bitline_cap, _ = node_capacitance(bitline_z.real, bitline_z.imag)
+    reference_cap, _ = node_capacitance(reference_z.real, reference_z.imag)
+    transfer = complex(*need(nodes, ["row_bitline_real", "row_bitline_imag"], "nodes"))
+    coupling = coupling_capacitance(transfer, bitline_z)
+    park_v, = need(nodes, ["park_bitline_v"], "nodes")
+
+    wave = read_waveform(startup, ["mirror_en", "row0", "leg", "row0_in"])
+    time = wave["time"]
+    enabled = crossing(time, wave["mirror_en"], vdd / 2)
+    mirror_time, _ = start_time_constant(time, wave["leg"], enabled, time[-1], 0.02)
+    rise = rise_time(time, wave["row0"], 0.0, vdd) / 0.8
+    selected = crossing(time, wave["row0"], vdd / 2)
+    fall = fall_time(time, wave["row0"], 0.0, vdd, after=selected) / 0.8
+    deselected = crossing(time, wave["row0"], vdd / 2, rising=False, after=selected)
+    rise_delay = selected - crossing(time, wave["row0_in"], vdd / 2)
+    fall_delay = deselected - crossing(time, wave["row0_in"], vdd / 2, rising=False)
+
+    offset_mv, decision_ns = need(latch, ["offset_mv", "decision_ns"], "latch")
+
+    return {
+        "VDD": vdd,
+        "LEG_CURRENT": leg_current,
+        "MIRROR_TIME": mirror_time,
+        "SELECT_RESISTANCE": on_resistance,
+        "SELECT_THRESHOLD": threshold,
+        "SELECT_SOURCE": fuse_v,
+        "SELECT_COUPLING": coupling,
+        "ROW_RISE": rise,
+        "ROW_FALL": fall,
+        "ROW_RISE_DELAY": rise_delay,
+        "ROW_FALL_DELAY": fall_delay,
+        "PARK_RESISTANCE": park_v / leg_current,
+        "REFERENCE_PATH": reference_v / leg_current,
+        "BITLINE_CAP": bitline_cap,
+        "REFERENCE_CAP": reference_cap,
+        "LATCH_OFFSET": offset_mv * 1e-3,
+        "LATCH_DECISION": decision_ns * 1e-9,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Block simulations at signoff's corner
+# ------------------------------------------------------------------------------
+
+def characterise(folder):
+    """Run the three block decks in folder and return the model's parameters."""
+    header, netlist = signoff_files()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise SimulationError("SIGNOFF_VDD is not a supply voltage")
+    folder = Path(folder)
+    nodes = run_deck("nodes", DECKS / "nodes.spice", folder, header, netlist)
+    run_deck("startup", DECKS / "startup.spice", folder, header, netlist)
+    latch = run_deck("latch", LATCH_SWEEP, folder, header, netlist)
+    return parameters_from(nodes, folder / "startup.txt", latch, vdd)

@@ -1,0 +1,113 @@
+# ==============================================================================
+# plots.py: figures of the datasheet
+# ==============================================================================
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+SIZE = (8, 5)
+DPI = 100
+
+
+def finish(figure, run_label, path):
+    """Names the run or runs, one a line, under the axes, and writes the PNG."""
+    figure.text(0.01, 0.01, run_label, fontsize=7, color="0.35", va="bottom")
+    figure.tight_layout(rect=(0, 0.01 + 0.025 * (run_label.count("\n") + 1), 1, 1))
+    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Column read
+# ------------------------------------------------------------------------------
+
+def column_read(waves, strobes, states, title, run_label, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    time = waves["time"] * 1e9
+    start, end = strobes[0] * 1e9 - 30, strobes[-1] * 1e9 + 40
+    shown = (time >= start) & (time <= end)
+    axes.plot(time[shown], waves["bl"][shown] * 1e3, label="bitline (xcolumn.bl)", color="tab:blue")
+    axes.plot(time[shown], waves["ref"][shown] * 1e3, label="reference (xcolumn.ref)", color="tab:orange")
+    top = 1e3 * max(np.max(waves["bl"][shown]), np.max(waves["ref"][shown]))
+    for moment, state in zip(strobes, states):
+        difference = 1e3 * (np.interp(moment, waves["time"], waves["bl"]) - np.interp(moment, waves["time"], waves["ref"]))
+        axes.axvline(moment * 1e9, color="0.4", linestyle="--", linewidth=0.8)
+        axes.annotate(f"strobe, {state}\nbl - ref = {difference:+.1f} mV", (moment * 1e9, 1.25 * top),
+                      xytext=(4, -4), textcoords="offset points", fontsize=8, va="top")
+    axes.set_xlim(start, end)
+    axes.set_ylim(-0.05 * top, 1.3 * top)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("level (mV)")
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper left", bbox_to_anchor=(0.0, 0.8))
+    finish(figure, run_label, path)
+
+
+# ------------------------------------------------------------------------------
+# Differential at every corner
+# ------------------------------------------------------------------------------
+
+def differential_bars(series, corners, limit, title, run_label, path):
+    """series: label -> {corner: worst differential in mV}"""
+    figure, axes = plt.subplots(figsize=SIZE)
+    width = 0.8 / len(series)
+    positions = np.arange(len(corners))
+    for index, (label, by_corner) in enumerate(series.items()):
+        heights = [by_corner.get(corner, np.nan) for corner in corners]
+        offsets = positions + (index - (len(series) - 1) / 2) * width
+        bars = axes.bar(offsets, heights, width, label=label)
+        axes.bar_label(bars, fmt="%.1f", fontsize=8)
+    axes.axhline(limit, color="tab:red", linestyle="--", label=f"limit, at least {limit:g} mV")
+    axes.set_xticks(positions, corners)
+    axes.set_xlabel("corner")
+    axes.set_ylabel("worst sense differential (mV)")
+    axes.set_ylim(0, None)
+    axes.set_title(title)
+    axes.grid(axis="y", alpha=0.3)
+    axes.legend(loc="lower right")
+    finish(figure, run_label, path)
+
+
+# ------------------------------------------------------------------------------
+# Latch offset samples
+# ------------------------------------------------------------------------------
+
+def offset_samples(samples, mean, sigma, title, run_label, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    numbers = np.arange(1, len(samples) + 1)
+    axes.plot(numbers, samples, "o", color="tab:blue", label="offset of each sample")
+    axes.axhline(mean, color="tab:green", label=f"mean {mean:.2f} mV")
+    axes.axhspan(mean - sigma, mean + sigma, color="tab:green", alpha=0.15, label=f"mean +- sigma ({sigma:.2f} mV)")
+    axes.axhline(0, color="0.5", linewidth=0.8)
+    low, high = min(0.0, float(np.min(samples))), float(np.max(samples))
+    axes.set_ylim(low - 0.05 * (high - low), high + 0.3 * (high - low))
+    axes.set_xlabel("mismatch sample (fixed seed)")
+    axes.set_ylabel("input offset (mV)")
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper center", ncol=3, fontsize=9)
+    finish(figure, run_label, path)
+
+
+# ------------------------------------------------------------------------------
+# Wake-up timing
+# ------------------------------------------------------------------------------
+
+def wake_timing(waves, names, release, vdd, title, run_label, path):
+    """One trace a signal, stacked, against time after release."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    time = (waves["time"] - release) * 1e9
+    for index, name in enumerate(names):
+        base = len(names) - 1 - index
+        axes.plot(time, base + 0.8 * waves[name] / vdd, linewidth=1)
+    axes.set_yticks(np.arange(len(names)), list(reversed(names)))
+    axes.set_xlim(time[0], time[-1])
+    axes.set_xlabel("time after power-down release (ns)")
+    axes.set_title(title)
+    axes.grid(axis="x", alpha=0.3)
+    finish(figure, run_label, path)

@@ -1,0 +1,178 @@
+// ==============================================================================
+// read_tb.sv: wake-up read of a fuse pattern through the model
+// ==============================================================================
+// Plusargs: +pattern=0 (checkerboard) or 1 (its complement), and +wave=FILE
+// for column 0's waveforms. The read path's parameters come in with -P.
+
+`timescale 1ns / 1ps
+
+module read_tb #(
+  parameter real VDD                = 1.8,
+  parameter real LEG_CURRENT        = 40e-6,
+  parameter real MIRROR_TIME        = 5e-9,
+  parameter real SELECT_RESISTANCE  = 300.0,
+  parameter real SELECT_THRESHOLD   = 0.6,
+  parameter real SELECT_SOURCE      = 0.2,
+  parameter real SELECT_COUPLING    = 2e-15,
+  parameter real ROW_RISE           = 0.3e-9,
+  parameter real ROW_FALL           = 0.3e-9,
+  parameter real ROW_RISE_DELAY     = 0.2e-9,
+  parameter real ROW_FALL_DELAY     = 0.1e-9,
+  parameter real PARK_RESISTANCE    = 1e3,
+  parameter real REFERENCE_PATH     = 2.6e3,
+  parameter real BITLINE_CAP        = 70e-15,
+  parameter real REFERENCE_CAP      = 60e-15,
+  parameter real LATCH_OFFSET       = 0.0,
+  parameter real LATCH_DECISION     = 1e-9
+);
+
+  localparam real PERIOD = 20.0;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        mirror_en, precharge, park, ref_sel, strobe, ready;
+  logic [3:0]  row, load;
+  logic [15:0] data;
+  logic [63:0] blown;
+
+  sequencer sequencer (
+    .clk, .rst_n, .mirror_en, .precharge, .park, .ref_sel,
+    .row, .strobe, .load, .ready
+  );
+
+  read_path #(
+    .VDD(VDD), .LEG_CURRENT(LEG_CURRENT), .MIRROR_TIME(MIRROR_TIME),
+    .SELECT_RESISTANCE(SELECT_RESISTANCE), .SELECT_THRESHOLD(SELECT_THRESHOLD),
+    .SELECT_SOURCE(SELECT_SOURCE),
+    .SELECT_COUPLING(SELECT_COUPLING), .ROW_RISE(ROW_RISE), .ROW_FALL(ROW_FALL),
+    .ROW_RISE_DELAY(ROW_RISE_DELAY), .ROW_FALL_DELAY(ROW_FALL_DELAY),
+    .PARK_RESISTANCE(PARK_RESISTANCE), .REFERENCE_PATH(REFERENCE_PATH),
+    .BITLINE_CAP(BITLINE_CAP), .REFERENCE_CAP(REFERENCE_CAP),
+    .LATCH_OFFSET(LATCH_OFFSET), .LATCH_DECISION(LATCH_DECISION)
+  ) dut (
+    .mirror_en, .park, .ref_sel, .row, .strobe, .blown, .data
+  );
+
+  always #(PERIOD / 2) clk = !clk;
+
+  // ----------------------------------------------------------------------------
+  // Host shadow latches
+  // ----------------------------------------------------------------------------
+  // Transparent while load is high, as the host's kit latches are.
+
+  logic [15:0] shadow [4];
+
+  for (genvar r = 0; r < 4; r++) begin : host
+    always @* if (load[r]) shadow[r] = data;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Column 0 waveforms
+  // ----------------------------------------------------------------------------
+  // Written every 10 ps as time and value pairs, the layout of ngspice's
+  // wrdata, so both are read by one reader.
+
+  int wave = 0;
+  string wave_file;
+  bit dumping = 1'b0;
+
+  // from release to two cycles past ready, so the last row's deselect is in
+  always @(posedge rst_n) dumping = 1'b1;
+  always @(posedge ready) dumping <= #(2 * PERIOD) 1'b0;
+
+  initial if ($value$plusargs("wave=%s", wave_file)) begin
+    wave = $fopen(wave_file, "w");
+    if (wave == 0) $fatal(1, "can't write %s", wave_file);
+  end
+
+  always #0.01 if (wave != 0 && dumping) begin
+    $fdisplay(wave, "%e %e %e %e %e %e %e %e %e %e %e %e %e %e %e %e",
+              $realtime * 1e-9, dut.column[0].bitline,
+              $realtime * 1e-9, dut.column[0].reference,
+              $realtime * 1e-9, dut.column[0].model.fuse[0].gate,
+              $realtime * 1e-9, dut.column[0].model.fuse[1].gate,
+              $realtime * 1e-9, dut.column[0].model.fuse[2].gate,
+              $realtime * 1e-9, dut.column[0].model.fuse[3].gate,
+              $realtime * 1e-9, strobe ? VDD : 0.0,
+              $realtime * 1e-9, data[0] ? VDD : 0.0);
+  end
+
+  // ----------------------------------------------------------------------------
+  // Differential at each strobe
+  // ----------------------------------------------------------------------------
+  // Positive for a correct decision: bitline above the reference node for a
+  // blown fuse, below it for an intact one.
+
+  real smallest = 1e9;
+  int  strobes = 0;
+  int  selected;
+
+  always @(posedge strobe) begin
+    selected = row[3] ? 3 : row[2] ? 2 : row[1] ? 1 : 0;
+    strobes++;
+  end
+
+  for (genvar c = 0; c < 16; c++) begin : watch
+    real differential;
+
+    always @(posedge strobe) begin
+      #0;
+      differential = dut.column[c].bitline - dut.column[c].reference;
+      if (!blown[16 * selected + c]) differential = -differential;
+      if (differential < smallest) smallest = differential;
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Read and checks
+  // ----------------------------------------------------------------------------
+
+  int failures = 0;
+  int pattern = 0;
+  realtime released_at, ready_at;
+
+  initial begin
+    void'($value$plusargs("pattern=%d", pattern));
+    if (pattern != 0 && pattern != 1) $fatal(1, "pattern must be 0 or 1");
+    for (int r = 0; r < 4; r++)
+      for (int c = 0; c < 16; c++)
+        blown[16 * r + c] = ((r + c) % 2 == 1) ^ (pattern == 1);
+
+    // release in the low phase, away from either edge
+    repeat (3) @(negedge clk);
+    #(PERIOD / 4);
+    rst_n = 1'b1;
+    released_at = $realtime;
+
+    fork
+      @(posedge ready) ready_at = $realtime;
+      begin
+        repeat (20) @(posedge clk);
+        failures++;
+        $display("FAIL: no ready 20 cycles after release");
+      end
+    join_any
+    disable fork;
+    repeat (3) @(posedge clk);
+
+    for (int r = 0; r < 4; r++)
+      for (int c = 0; c < 16; c++)
+        if (shadow[r][c] !== blown[16 * r + c]) begin
+          failures++;
+          if (failures <= 20)
+            $display("FAIL: row %0d column %0d read %b, fuse %s", r, c, shadow[r][c],
+                     blown[16 * r + c] ? "blown" : "intact");
+        end
+    if (strobes != 4) begin
+      failures++;
+      $display("FAIL: %0d strobes, expected 4", strobes);
+    end
+
+    $display("model_differential_mv = %.3f", 1e3 * smallest);
+    $display("model_release_to_ready_ns = %.3f", ready_at - released_at);
+    $display("failures = %0d", failures);
+    if (wave != 0) $fclose(wave);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,21 @@
+# ==============================================================================
+# macro.toml: test configuration of the datasheet reader
+# ==============================================================================
+
+include = "limits.toml"
+
+[[spec]]
+name   = "reset_hold"
+about  = "Power-down release to reset release"
+figure = "header.reset_release_ns"
+min    = 50
+unit   = "ns"
+
+[[spec]]
+name    = "column_mismatch_read"
+about   = "Data errors of the column read, every fixed-seed mismatch sample"
+figure  = "column.data_errors"
+max     = 0
+samples = 3
+corners = ["ff"]
+reason  = "the smallest differentials are at ff"

@@ -1,0 +1,4 @@
+* The cells of bench header
+* pd_header
+.subckt pd_header vdd vvdd vss
+.ends

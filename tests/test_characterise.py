@@ -1,0 +1,123 @@
+# ==============================================================================
+# test_characterise.py: model parameters and the read's settling
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from frafuse.characterise import (FREQUENCY, SimulationError, coupling_capacitance, need,
+                                  node_capacitance, select_threshold)
+from frafuse.measure import MeasureError
+from frafuse.model_bench import read_settling
+
+OMEGA = 2 * math.pi * FREQUENCY
+
+
+# ------------------------------------------------------------------------------
+# Node admittances
+# ------------------------------------------------------------------------------
+
+def impedance(resistance, capacitance):
+    return 1 / (1 / resistance + 1j * OMEGA * capacitance)
+
+
+@pytest.mark.parametrize("capacitance", [74e-15, 148e-15, 17e-15])
+def test_node_capacitance_known_answer(capacitance):
+    z = impedance(5.3e3, capacitance)
+    found, conductance = node_capacitance(z.real, z.imag)
+    assert found == pytest.approx(capacitance, rel=1e-9)
+    assert conductance == pytest.approx(1 / 5.3e3, rel=1e-9)
+
+
+def test_inductive_node_fails():
+    z = impedance(5.3e3, 74e-15).conjugate()
+    with pytest.raises(MeasureError, match="not capacitive"):
+        node_capacitance(z.real, z.imag)
+    with pytest.raises(MeasureError, match="zero node impedance"):
+        node_capacitance(0.0, 0.0)
+
+
+def test_coupling_known_answer_and_sign():
+    node = impedance(5.3e3, 74e-15)
+    current = 1j * OMEGA * 4.5e-15
+    assert coupling_capacitance(current * node, node) == pytest.approx(4.5e-15, rel=1e-9)
+    assert coupling_capacitance(-current * node, node) == pytest.approx(-4.5e-15, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Select
+# ------------------------------------------------------------------------------
+
+def test_select_threshold_known_answer():
+    # G = k (v_gs - 0.6): 300 ohm at 1.6 V of gate drive, 600 ohm at 1.1 V
+    assert select_threshold(300.0, 1.6, 600.0, 1.1) == pytest.approx(0.6)
+    assert select_threshold(300.0, 1.6, 400.0, 1.1) == pytest.approx(1.6 - 0.5 / 0.25)
+
+
+def test_select_that_weakens_with_drive_fails():
+    with pytest.raises(MeasureError, match="more gate drive"):
+        select_threshold(600.0, 1.6, 300.0, 1.1)
+    with pytest.raises(MeasureError, match="more gate drive"):
+        select_threshold(300.0, 1.1, 600.0, 1.6)
+
+
+def test_missing_figure_fails():
+    assert need({"a": 1.0, "b": 2.0}, ["b", "a"], "nodes") == [2.0, 1.0]
+    with pytest.raises(SimulationError, match="printed no c"):
+        need({"a": 1.0}, ["a", "c"], "nodes")
+
+
+# ------------------------------------------------------------------------------
+# Read settling
+# ------------------------------------------------------------------------------
+
+VDD = 1.8
+STEP = 10e-12
+
+
+def four_row_read(time_constants, levels=(-0.09, 0.12, -0.09, 0.12)):
+    """Rows selected at 20, 60, 100 and 140 ns, each strobed 20 ns later, with the
+    differential moving to each row's level with its own time constant."""
+    time = np.arange(0, 190e-9, STEP)
+    rows = []
+    differential = np.zeros_like(time)
+    level = 0.0
+    for row, (tau, final) in enumerate(zip(time_constants, levels)):
+        selected = 20e-9 + 40e-9 * row
+        rows.append(np.where((time >= selected) & (time < selected + 40e-9), VDD, 0.0))
+        moving = time >= selected
+        differential[moving] = final + (level - final) * np.exp(-(time[moving] - selected) / tau)
+        level = final
+    strobe = np.zeros_like(time)
+    for row in range(4):
+        strobe[(time >= 40e-9 + 40e-9 * row) & (time < 50e-9 + 40e-9 * row)] = VDD
+    wave = {"time": time, "bitline": differential, "reference": np.zeros_like(time),
+            "strobe": strobe, "data": np.zeros_like(time)}
+    for row in range(4):
+        wave[f"row{row}"] = rows[row]
+    return wave
+
+
+def expected(tau, step):
+    return tau * math.log(abs(step) / 5e-3)
+
+
+def test_read_settling_known_answer():
+    wave = four_row_read([0.1e-9, 0.4e-9, 0.1e-9, 0.2e-9])
+    assert read_settling(wave, VDD) == pytest.approx(expected(0.4e-9, 0.21), rel=0.02)
+
+
+def test_read_settling_takes_the_worst_row_in_either_place():
+    early = read_settling(four_row_read([0.1e-9, 0.8e-9, 0.1e-9, 0.2e-9]), VDD)
+    late = read_settling(four_row_read([0.1e-9, 0.2e-9, 0.1e-9, 0.8e-9]), VDD)
+    assert early == pytest.approx(expected(0.8e-9, 0.21), rel=0.02)
+    assert late == pytest.approx(expected(0.8e-9, 0.21), rel=0.02)
+
+
+def test_read_without_strobes_fails():
+    wave = four_row_read([0.1e-9] * 4)
+    wave["strobe"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        read_settling(wave, VDD)
