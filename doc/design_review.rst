@@ -203,7 +203,7 @@ sense column and sense latch.
        fault is a slip that leaves out the matching met2 pads on the
        reference side.
      - the fault reference_pads_missing in signoff/sense_column.toml: ran in
-       CI, caught by wire_mismatch. Run once by hand with ``signoff run
+       CI, caught by wire_mismatch. Run once outside CI with ``signoff run
        signoff/sense_column.toml --only drc,lvs,spec`` on a patched copy: DRC
        and LVS passed and wire_mismatch read 1.091 fF against 1 fF. The
        extracted column ran at every corner.
@@ -242,8 +242,8 @@ sense column and sense latch.
        both caught with the layout in place. mirror_diode_wide (mirror_bias,
        schematic, the diode drawn at twice its width) halves the read current
        and is caught by the model bench's project row model_differential
-       (47.5 mV against 50 mV at tt in a run by hand on a patched copy with
-       the drawn core in place), and strobe_in_select_cycle (rtl/sequencer.sv)
+       (48.05 mV against 50 mV at tt in the fault run of the clean-clone
+       CI run on commit 9bb3b2e, with the drawn core in place), and strobe_in_select_cycle (rtl/sequencer.sv)
        by sequencer_bench_failures: both are [[fault]] entries that CI runs.
    * - R22
      - The sequencer's bench around the model had no corner and no block

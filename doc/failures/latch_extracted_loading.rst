@@ -49,6 +49,6 @@ Run
 ``signoff sim signoff/sense_latch.toml latch_offset --corner CORNER`` with 30
 samples, with and without ``--schematic``; the extracted figure at tt comes
 from ``signoff run signoff/sense_latch.toml --only drc,lvs,pex,spec``. The gate-offset and
-capacitance-removal runs were made by hand in ngspice on a copy of one
+capacitance-removal runs were made in ngspice on a copy of one
 sample's deck with the mismatch switch off; they are design runs outside the
 sign-off.

@@ -17,7 +17,7 @@ Magic's extraction gave out_clear 0.27 fF more wiring than out_set, and the
 two outputs 1.03 and 0.92 fF of coupling to evaluate_n. A single vvdd spine on
 the left edge had also given inp 0.27 fF more than inn.
 
-The outputs are the most sensitive nodes. Added by hand to the extracted
+The outputs are the most sensitive nodes. Added as capacitors to the extracted
 netlist, 0.11 fF between out_set and evaluate_n moved the mean flip point by
 +5.6 mV, and 0.275 fF from out_set to vss moved it by +3.7 mV. With mismatch
 off, the extracted latch flipped at +41.47 and -23.62 mV (mean 8.93 mV)

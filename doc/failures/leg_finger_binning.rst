@@ -37,5 +37,5 @@ Run
 
 ``signoff sim signoff/sense_column.toml column --corner tt,ss,ff,sf,fs`` on the
 extracted column, and with ``--schematic``. The currents come from a DC deck
-run by hand in ngspice at tt on the kit's models, a design run outside the
+run in ngspice at tt on the kit's models, a design run outside the
 sign-off.

@@ -31,7 +31,7 @@ frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At ever
 
 ## 1 Results
 
-The figures below come from `signoff run` on the three configurations in the clean-clone CI run on commit 207e851 (2026-12-25); the clean-clone CI run on commit f1bee5c, which changed only how SPICE numbers are read, printed the same figures. Each is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense latch with the other blocks and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
+The figures below come from `signoff run` on the three configurations in the clean-clone CI run on commit 9bb3b2e (2026-12-25), in which all three ended SIGNOFF PASS. Each is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense latch with the other blocks and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
 
 | Row | Limit | Figure | Netlist | Conditions |
 |---|---|---|---|---|
@@ -45,10 +45,12 @@ The figures below come from `signoff run` on the three configurations in the cle
 | sense_settling | at most 15 ns | 1.31 ns | extracted core | ss at -20 C and 85 C |
 | mirror_startup | at most 40 ns | 26.8 ns (sf) | extracted core | every corner |
 | latch_offset | sigma at most 8 mV | 4.99 mV (extracted), 4.98 mV (extracted core) | extracted, and extracted core | tt, 30 fixed-seed samples |
-| model_settling_agreement | at most 15% | not built yet | | tt |
-| sequencer_bench_failures | 0 checks | 0 | RTL | Icarus |
+| model_settling_agreement | at most 15% | 1.52% (model 1.241 ns, transistors 1.260 ns) | model, its block runs extracted core | tt |
+| sequencer_bench_failures | 0 checks | 0 | RTL, and RTL driving the model | Icarus, with a read of both patterns through the model at tt |
 | sequencer_reset_unknowns | 0 outputs | 0 | RTL | Icarus |
-| sequencer_route_violations, sequencer_setup_slack, sequencer_hold_slack | 0, at least 0 ns | not built yet | | stock flow |
+| sequencer_route_violations | 0 violations | 0 | stock flow | routed at the slow and fast corners |
+| sequencer_setup_slack | at least 0 ns | 3.90 ns (slow) | stock flow | slow and fast corners, 5% derate |
+| sequencer_hold_slack | at least 0 ns | 0.158 ns (fast) | stock flow | slow and fast corners, 5% derate |
 
 The project's own rows, from the design review, are met in the same run:
 
@@ -73,8 +75,13 @@ The project's own rows, from the design review, are met in the same run:
 | data_during_ramp | at most 0.5 V | 0.307 V (sf) | extracted core | every corner, both patterns |
 | mirror_startup_macro | at most 40 ns | 27.3 ns (ss) | extracted core | every corner, both patterns |
 | unfavourable_states_read, unfavourable_states_ready | 0 bits, at most 1000 ns | 0, 325.9 ns (ss) | extracted core | ss and sf |
+| model_differential | at least 50 mV | 93.9 mV | model, its block runs extracted core | tt |
+| model_read | 0 bits wrong | 0 | model, its block runs extracted core | tt, checkerboard |
+| sequencer_final_netlist, sequencer_final_unknowns | 0 checks, 0 outputs | 0, 0 | routed netlist on the kit's functional cell models | Icarus |
 
-Both drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and both of their configurations end SIGNOFF PASS. The planted faults delay_resistor_short (pd_header) and reference_pads_missing (the column's layout) are caught by reset_hold and wire_mismatch. CI took 906 s for `make test` on 8 cores on 207e851, and 874 s on f1bee5c.
+Both drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and both of their configurations end SIGNOFF PASS. The four planted faults are caught in the same run: delay_resistor_short (pd_header) by reset_hold, reference_pads_missing (the column's layout) by wire_mismatch, mirror_diode_wide (mirror_bias, the diode drawn twice as wide, which halves the read current) by the model's model_differential, and strobe_in_select_cycle (the sequencer's RTL) by sequencer_bench_failures. In that run `make all`, `make test` and `make datasheet` took 1335 s on 8 cores, and the whole of .ci/run 22 min 30 s. doc/datasheet.md and its plots were written by `make datasheet` from the same run's folders.
+
+The model's agreement is locked at tt only. At the other corners, from `signoff sim signoff/frafuse.toml model --corner ss,ff,sf,fs` on commit 9bb3b2e, the model settles within 4.0% of the transistor column at ff and 4.4% at fs, and 57% and 65% early at ss and sf. At those two cold corners the column's slowest row is row 0, whose select comes with the end of the precharge, and the model has no precharge (see the design-failure note on the model's row switch).
 
 The schematic and the extracted core differ as below. The schematic figures come from `signoff sim signoff/frafuse.toml column latch_timing --corner tt,ss,ff,sf,fs --schematic` and from `signoff sim signoff/sense_latch.toml latch_offset --corner C --samples 30`, with and without `--schematic`, on commit 207e851; the extracted ones from the CI run, except the latch's at ff and ss, which come from those latch runs.
 
@@ -87,7 +94,7 @@ The schematic and the extracted core differ as below. The schematic figures come
 | latch mean offset, tt, ff, ss | 12.8, 19.7, 3.7 mV | 11.9, 18.6, 3.1 mV |
 | latch_decision, ss | 1.15 ns | 1.49 ns |
 
-The read current rises 2.7% in the drawn legs, whose fingers lie in another model bin than the schematic's single device (see the design-failure note on narrow leg fingers), and the drawn latch decides about 30% more slowly because of its wiring. The wake benches were not run on the schematic netlists for this table. The parts not built yet are listed in signoff/pending.
+The read current rises 2.7% in the drawn legs, whose fingers lie in another model bin than the schematic's single device (see the design-failure note on narrow leg fingers), and the drawn latch decides about 30% more slowly because of its wiring. The wake benches were not run on the schematic netlists for this table. Every part of the specification is built, and signoff/pending holds only the listed test miss of the centering tests.
 
 ## 2 Ports
 
@@ -115,11 +122,11 @@ The tests and the sign-off:
 
     make test
 
-`make column CORNER=ss` runs the single-column bench, and `make center` re-centres the sizes (tens of minutes, outside CI). CORNER is one of tt, ss, ff, sf and fs. `make layout` draws the sense latch and the sense column into build/layout/ (GDS, never committed), `make pictures` renders them into doc/sense_latch.png and doc/sense_column.png, which are committed and made by layout/picture.py, and `make crossings` runs the header, column_dc and column benches at the crossings of the ranges (outside CI, recorded in the note on corner crossings in doc/).
+`make column CORNER=ss` runs the single-column bench, and `make center` re-centres the sizes (tens of minutes, outside CI). `make model CORNER=tt` runs the block simulations that give the real-number model of the read path (model/read_path.sv) its parameters, reads a pattern through the sequencer and the model in Icarus, and compares the model's sense settling with the transistor column's. `make flow` takes the sequencer through the stock OpenROAD flow (flow/stock_flow.sh) in build/flow in about a minute and prints the route violations and the worst setup and hold slack over the slow and fast corners with a 5% derate. `make datasheet`, after `make test`, writes doc/datasheet.md and its plots from the sign-off runs in build/signoff (frafuse/datasheet.py). CORNER is one of tt, ss, ff, sf and fs. `make layout` draws the sense latch and the sense column into build/layout/ (GDS, never committed), `make pictures` renders them into doc/sense_latch.png and doc/sense_column.png, which are committed and made by layout/picture.py, and `make crossings` runs the header, column_dc and column benches at the crossings of the ranges (outside CI, recorded in the note on corner crossings in doc/).
 
 ## 4 Tools
 
-The project needs these tools on the path: `signoff` (the project's sign-off), ngspice, Yosys with read_slang, Icarus Verilog, Magic and netgen (which signoff runs for DRC, extraction and LVS), Python 3.11 with numpy and pytest, a Python with KLayout's klayout module named by `$PYTHON_EXE`, and the SKY130 kit under `$PDK_ROOT`. Each of the three configurations in signoff/ (frafuse, sense_latch and sense_column) prints a verdict on the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs these tools on the path: `signoff` (the project's sign-off), ngspice, Yosys with read_slang, Icarus Verilog, Magic and netgen (which signoff runs for DRC, extraction and LVS), OpenROAD with the stock OpenROAD flow scripts in `$FLOW_HOME`, Python 3.11 with numpy, matplotlib and pytest, a Python with KLayout's klayout module named by `$PYTHON_EXE`, and the SKY130 kit under `$PDK_ROOT`. Each of the three configurations in signoff/ (frafuse, sense_latch and sense_column) prints a verdict on the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## 5 Repository
 
@@ -127,10 +134,11 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a file, and sizes.spice with its record from make center |
 | rtl/ | the wake-up sequencer |
+| model/ | the real-number model of the read path and its read testbench |
 | layout/ | the klayout.db script that draws the sense latch and the sense column, and the picture writer |
-| flow/ | the synthesis script |
-| bench/ | ngspice decks, the sequencer testbench, and the generator of the wake decks |
-| frafuse/ | make center, the polytope search, the sequencer netlist writer, the crossings runner, the wire-capacitance reader of the extracted column |
+| flow/ | the synthesis script, and the stock OpenROAD flow's script, configuration and constraints |
+| bench/ | ngspice decks, the model's block decks, the sequencer testbench and flow bench, and the generator of the wake decks |
+| frafuse/ | make center, the polytope search, the sequencer netlist writer, the crossings runner, the wire-capacitance reader of the extracted column, the model bench and its block simulations, waveform measurements, the flow report reader and the datasheet writer |
 | tests/ | pytest, with cases/ and faults/ |
 | signoff/ | the configurations of the macro and of the two drawn blocks, the locked limits and the pending list |
-| doc/ | the design review, the corner crossings, the notes on design failures, and the layout pictures |
+| doc/ | the datasheet with its plots, the design review, the corner crossings, the notes on design failures, and the layout pictures |
