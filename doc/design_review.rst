@@ -57,7 +57,7 @@ they cover was met there; the README's results give those figures.
      - rst_n is pulled low by pd at once and released only once vvdd is
        within 10% of vdd and an always-on delay has passed.
      - header bench (pulse_reset_ok, reset_release_ns) and the wake_pd_pulse
-       bench, a 5 ns pd pulse during load1 followed by a full read: header ran at all five corners with pulse_reset_ok = 1. wake_pd_pulse ran at tt with 0 bit errors, and at sf with 0 in an earlier run on commit bc33731 with the same netlists. The case with the flops started in unfavourable states is not built and stands in the pending list
+       bench, a 5 ns pd pulse during load1 followed by a full read: header ran at all five corners with pulse_reset_ok = 1. wake_pd_pulse ran at tt with 0 bit errors, and at sf with 0 in an earlier run on commit bc33731 with the same netlists. The case with the flops started in unfavourable states is the wake_states bench (rows unfavourable_states_read and unfavourable_states_ready at ss and sf): in the clean-clone CI run on commit 9bb3b2e it read 0 wrong bits at both corners, with ready 325.9 ns after release at ss and 305.7 ns at sf
    * - R5
      - An input pair at L = 0.15 um gives 6.8 mV of pair sigma even at
        W = 10 um.

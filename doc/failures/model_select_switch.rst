@@ -58,4 +58,4 @@ The column bench at tt with a 10 ps step and the node admittances of the
 extracted column. The switch forms were first compared in Python against the
 transistor run's own row waveforms. The figures of the model as built are
 from ``signoff sim signoff/frafuse.toml model --corner tt`` and ``--corner
-ss,ff,sf,fs``, and each row's settling from the same runs' waveforms.
+ss,ff,sf,fs`` on commit 9bb3b2e, and each row's settling from the same runs' waveforms.
