@@ -42,15 +42,17 @@ test -n "$sequence_failures" && test -n "$unknown_outputs"
 # Whole read through the model
 # ------------------------------------------------------------------------------
 
-read_failures=0
-if [ -n "${SIGNOFF_HEADER:-}" ]; then
-  python3 -m frafuse.model_bench --read > "$work/read.log"
-  cat "$work/read.log"
-  read_failures=$(sed -n 's/^model_read_failures = \([0-9][0-9]*\)$/\1/p' "$work/read.log")
-  test -n "$read_failures"
-else
-  echo "no corner from signoff: the read through the model is left out"
-fi
-
 echo "unknown_outputs = $unknown_outputs"
+echo "sequence_failures = $sequence_failures"
+
+# Outside signoff there is no corner for the block runs: the read is not run,
+# and the bench's total, which needs it, is not printed.
+if [ -z "${SIGNOFF_HEADER:-}" ]; then
+  echo "read through the model not run: no corner from signoff, so no total failures figure"
+  exit 0
+fi
+python3 -m frafuse.model_bench --read > "$work/read.log"
+cat "$work/read.log"
+read_failures=$(sed -n 's/^model_read_failures = \([0-9][0-9]*\)$/\1/p' "$work/read.log")
+test -n "$read_failures"
 echo "failures = $((sequence_failures + read_failures))"
