@@ -4,12 +4,12 @@
 
 import math
 import os
-import re
 import subprocess
 from pathlib import Path
 
 from frafuse.measure import (MeasureError, crossing, fall_time, read_waveform, rise_time,
                              start_time_constant)
+from frafuse.spice import ERROR, VALUE, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
@@ -20,13 +20,6 @@ FREQUENCY = 100e6
 
 # the blown fuse on row 1 of the nodes deck
 BLOWN_FUSE = 5e3
-
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-
-class SimulationError(RuntimeError):
-    pass
-
 
 # ------------------------------------------------------------------------------
 # Running ngspice
@@ -55,12 +48,13 @@ def run_deck(name, body, folder, header, netlist):
     with open(log, "w") as stream:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
-    if status != 0 or re.search(r"^\s*Error|fatal|aborted", text, re.MULTILINE | re.IGNORECASE):
-        raise SimulationError(f"{name} failed, see {log}")
+    lines = log.read_text().splitlines()
+    errors = [line.strip() for line in lines if ERROR.search(line)]
+    if status != 0 or errors:
+        raise SimulationError(f"{name} failed ({errors[0] if errors else f'exit {status}'}), see {log}")
     figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
+    for line in lines:
+        match = VALUE.match(line)
         if match:
             try:
                 figures[match.group(1)] = float(match.group(2))

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from frafuse.characterise import ROOT, SimulationError, characterise, run_deck, signoff_files
+from frafuse.spice import VALUE
 from frafuse.measure import MeasureError, crossing, error_pct, read_waveform, settling_time, value_at
 
 COLUMN_DECK = ROOT / "bench" / "column.sp"
@@ -79,7 +80,7 @@ def run_model(parameters, folder, pattern=0, wave=True):
         raise SimulationError(f"the model's read bench stopped early, see {folder}")
     figures = {}
     for line in ran.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line)
+        match = VALUE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     for name in ("failures", "model_differential_mv"):

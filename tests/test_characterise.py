@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from frafuse.characterise import (FREQUENCY, SimulationError, coupling_capacitance, need,
-                                  node_capacitance, select_threshold)
+                                  node_capacitance, run_deck, select_threshold)
 from frafuse.measure import MeasureError
 from frafuse.model_bench import read_settling
 
@@ -67,6 +67,36 @@ def test_missing_figure_fails():
     assert need({"a": 1.0, "b": 2.0}, ["b", "a"], "nodes") == [2.0, 1.0]
     with pytest.raises(SimulationError, match="printed no c"):
         need({"a": 1.0}, ["a", "c"], "nodes")
+
+
+# A divider whose deck echoes its midpoint, and then one more line
+DIVIDER = """v1 top 0 1.8
+r1 top mid 1k
+r2 mid 0 2k
+.control
+op
+echo "mid_v = $&v(mid)"
+{extra}
+.endc
+"""
+
+
+def deck_figures(tmp_path, extra):
+    body = tmp_path / "body.spice"
+    body.write_text(DIVIDER.format(extra=extra))
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    return run_deck("divider", body, tmp_path / "run", empty, empty)
+
+
+def test_deck_figures_read(tmp_path):
+    assert deck_figures(tmp_path, "")["mid_v"] == pytest.approx(1.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("extra", ["echo \"nowhere_v = $&v(nowhere)\"", "echo \"width = wide\""])
+def test_deck_error_or_garbled_figure_fails(tmp_path, extra):
+    with pytest.raises(SimulationError):
+        deck_figures(tmp_path, extra)
 
 
 # ------------------------------------------------------------------------------
