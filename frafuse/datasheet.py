@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from . import plots
+from .measure import MeasureError, crossing, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -600,25 +601,11 @@ def read_waveforms(path, names):
     return {name: table[:, header.index(name)] for name in ["time", *names]}
 
 
-def edges(time, signal, level, rising=True):
-    """Times at which signal crosses level in one direction, interpolated."""
-    signal = np.asarray(signal, dtype=float) - level
-    if not rising:
-        signal = -signal
-    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    share = -signal[index] / (signal[index + 1] - signal[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def first_edge(time, signal, level, rising=True, after=None, name="signal"):
-    found = edges(time, signal, level, rising)
-    if after is not None:
-        found = found[found > after]
-    if not len(found):
-        direction = "rise" if rising else "fall"
-        raise DatasheetError(f"{name} does not {direction} through {level:.3g} V"
-                             + ("" if after is None else f" after {after * 1e9:.1f} ns"))
-    return float(found[0])
+    try:
+        return float(crossing(time, signal, level, rising, after))
+    except MeasureError as error:
+        raise DatasheetError(f"{name}: {error}") from None
 
 
 def wake_events(waves):
@@ -629,7 +616,7 @@ def wake_events(waves):
     release = first_edge(time, waves["pd"], half, rising=False, name="pd")
 
     def rise(name, number=1, level=half):
-        found = edges(time, waves[name], level)
+        found = np.array(crossings(time, waves[name], level))
         found = found[found > release]
         if len(found) < number:
             raise DatasheetError(f"{name} rises {len(found)} times after release, expected {number} or more")
@@ -943,7 +930,7 @@ def column_section(context):
         raise DatasheetError(f"{column.folder}: expected one column run at ss, found {len(where)}")
     folder = column.run_folder("column", where[0].where.folder)
     waves = read_waveforms(folder / "column_waveforms.txt", ["bl", "ref", "strobe"])
-    strobes = edges(waves["time"], waves["strobe"], np.max(waves["strobe"]) / 2)
+    strobes = crossings(waves["time"], waves["strobe"], np.max(waves["strobe"]) / 2)
     if len(strobes) != len(COLUMN_STATES):
         raise DatasheetError(f"{folder}: {len(strobes)} strobes, expected {len(COLUMN_STATES)}")
 

@@ -279,14 +279,6 @@ def test_void_sample_fails(run_folder, configuration):
 # Waveforms
 # ------------------------------------------------------------------------------
 
-def test_edges_of_a_ramp():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    signal = np.array([0.0, 1.0, 2.0, 1.0, 0.0])
-    assert datasheet.edges(time, signal, 1.5) == pytest.approx([1.5])
-    assert datasheet.edges(time, signal, 1.5, rising=False) == pytest.approx([2.5])
-    assert datasheet.edges(time, signal, 0.25) == pytest.approx([0.25])
-
-
 def test_wake_events():
     waves = datasheet.read_waveforms(CASES / "wake_waveforms.txt", datasheet.WAKE_TRACES)
     vdd, release, events = datasheet.wake_events(waves)
