@@ -31,7 +31,7 @@ frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At ever
 
 ## 1 Results
 
-The figures below come from `signoff run` on the three configurations in the clean-clone CI run on commit 9bb3b2e (2026-12-25), in which all three ended SIGNOFF PASS. Each is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense latch with the other blocks and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
+The figures below come from `signoff run` on the three configurations in the clean-clone CI run on commit 9bb3b2e (2026-12-25), in which all three ended SIGNOFF PASS; the clean-clone CI run on commit 7fe333f, which changed how the model's block decks and the datasheet read their files and what the sequencer bench prints, printed the same figures. Each is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense latch with the other blocks and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
 
 | Row | Limit | Figure | Netlist | Conditions |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ The project's own rows, from the design review, are met in the same run:
 | model_read | 0 bits wrong | 0 | model, its block runs extracted core | tt, checkerboard |
 | sequencer_final_netlist, sequencer_final_unknowns | 0 checks, 0 outputs | 0, 0 | routed netlist on the kit's functional cell models | Icarus |
 
-Both drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and both of their configurations end SIGNOFF PASS. The four planted faults are caught in the same run: delay_resistor_short (pd_header) by reset_hold, reference_pads_missing (the column's layout) by wire_mismatch, mirror_diode_wide (mirror_bias, the diode drawn twice as wide, which halves the read current) by the model's model_differential, and strobe_in_select_cycle (the sequencer's RTL) by sequencer_bench_failures. In that run `make all`, `make test` and `make datasheet` took 1335 s on 8 cores, and the whole of .ci/run 22 min 30 s. doc/datasheet.md and its plots were written by `make datasheet` from the same run's folders.
+Both drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and both of their configurations end SIGNOFF PASS. The four planted faults are caught in the same run: delay_resistor_short (pd_header) by reset_hold, reference_pads_missing (the column's layout) by wire_mismatch, mirror_diode_wide (mirror_bias, the diode drawn twice as wide, which halves the read current) by the model's model_differential, and strobe_in_select_cycle (the sequencer's RTL) by sequencer_bench_failures. In that run `make all`, `make test` and `make datasheet` took 1335 s on 8 cores, and the whole of .ci/run 22 min 30 s; on 7fe333f they took 1438 s, and the whole of .ci/run 24 min 4 s. doc/datasheet.md and its plots were written by `make datasheet` from the same run's folders.
 
 The model's agreement is locked at tt only. At the other corners, from `signoff sim signoff/frafuse.toml model --corner ss,ff,sf,fs` on commit 9bb3b2e, the model settles within 4.0% of the transistor column at ff and 4.4% at fs, and 57% and 65% early at ss and sf. At those two cold corners the column's slowest row is row 0, whose select comes with the end of the precharge, and the model has no precharge (see the design-failure note on the model's row switch).
 
