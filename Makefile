@@ -37,7 +37,8 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer.json frafuse/netlist_
 # Generated decks and sizes, rebuilt for comparison with the committed ones
 # ------------------------------------------------------------------------------
 
-decks: build/bench/wake.sp build/bench/wake_pd_pulse.sp build/bench/wake_power_up.sp build/bench/wake_states.sp
+decks: build/bench/wake.sp build/bench/wake_pd_pulse.sp build/bench/wake_power_up.sp build/bench/wake_states.sp \
+       build/bench/wake_phase.sp build/bench/wake_open.sp
 
 build/bench/wake.sp: bench/wake_deck.py
 	mkdir -p build/bench
@@ -58,7 +59,8 @@ build/center/sizes.spice: netlist/sizes_record.json frafuse/center.py frafuse/po
 
 layout: build/layout/sense_column.gds
 
-build/layout/sense_column.gds build/layout/sense_latch.gds &: $(wildcard layout/*.py) netlist/sizes.spice
+build/layout/sense_column.gds build/layout/sense_latch.gds &: $(wildcard layout/*.py) netlist/sizes.spice \
+		netlist/sense_column.spice netlist/sense_latch.spice netlist/leg_source.spice netlist/fuse_cell.spice netlist/ref_leg.spice
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "KLAYOUT_PYTHON is not set: the layout needs a Python with the klayout module"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/draw.py netlist/sizes.spice build/layout
 

@@ -46,13 +46,13 @@ Cibias_wire ibias 0 50f
 * Sequencer edges at the inputs of kit buffers on the bench supply.
 
 Vmirror_en  mirror_en_in 0 PWL(0 0 {t_enable} 0 {t_enable+edge} {vdd}
-+ {t_enable+10*period} {vdd} {t_enable+10*period+edge} 0)
++ {t_enable+9*period} {vdd} {t_enable+9*period+edge} 0)
 Vprecharge  precharge_in 0 PWL(0 0 {t_enable} 0 {t_enable+edge} {vdd}
 + {t_enable+period} {vdd} {t_enable+period+edge} 0)
 Vpark       park_in      0 PWL(0 0 {t_enable} 0 {t_enable+edge} {vdd}
 + {t_enable+period} {vdd} {t_enable+period+edge} 0)
 Vref_sel    ref_sel_in   0 PWL(0 0 {t_enable} 0 {t_enable+edge} {vdd}
-+ {t_enable+10*period} {vdd} {t_enable+10*period+edge} 0)
++ {t_enable+9.5*period} {vdd} {t_enable+9.5*period+edge} 0)
 Vrow0       row0_in      0 PWL(0 0 {t_enable+period} 0 {t_enable+period+edge} {vdd}
 + {t_enable+3*period} {vdd} {t_enable+3*period+edge} 0)
 Vrow1       row1_in      0 PWL(0 0 {t_enable+3*period} 0 {t_enable+3*period+edge} {vdd}
@@ -60,7 +60,7 @@ Vrow1       row1_in      0 PWL(0 0 {t_enable+3*period} 0 {t_enable+3*period+edge
 Vrow2       row2_in      0 PWL(0 0 {t_enable+5*period} 0 {t_enable+5*period+edge} {vdd}
 + {t_enable+7*period} {vdd} {t_enable+7*period+edge} 0)
 Vrow3       row3_in      0 PWL(0 0 {t_enable+7*period} 0 {t_enable+7*period+edge} {vdd}
-+ {t_enable+10*period} {vdd} {t_enable+10*period+edge} 0)
++ {t_enable+9*period} {vdd} {t_enable+9*period+edge} 0)
 Vstrobe     strobe_in    0 PWL(0 0
 + {t_enable+2*period} 0 {t_enable+2*period+edge} {vdd} {t_enable+2.5*period} {vdd} {t_enable+2.5*period+edge} 0
 + {t_enable+4*period} 0 {t_enable+4*period+edge} {vdd} {t_enable+4.5*period} {vdd} {t_enable+4.5*period+edge} 0

@@ -32,8 +32,8 @@ module sequencer_tb;
   // ----------------------------------------------------------------------------
   // Reference sequence
   // ----------------------------------------------------------------------------
-  // Cycle k starts at the rising edge numbered k + 3 after the release of
-  // rst_n: two edges pass through the synchroniser, the third starts cycle 0.
+  // Cycle k starts at the rising edge numbered k + 1 after the release of
+  // rst_n, the edge that raises the synchroniser.
 
   int  edges = 0;
   bit  released = 1'b0;
@@ -50,16 +50,17 @@ module sequencer_tb;
     logic [3:0] rows, loads;
     logic strobe_now;
     if (cycle < 0) return '0;
-    rows = {cycle >= 7 && cycle <= 9, cycle == 5 || cycle == 6, cycle == 3 || cycle == 4,
-            cycle == 1 || cycle == 2};
-    for (int r = 0; r < 4; r++)
-      loads[r] = (cycle == 2 * r + 2 && second) || (cycle == 2 * r + 3 && !second);
+    for (int r = 0; r < 4; r++) begin
+      rows[r]  = cycle == 2 * r + 1 || cycle == 2 * r + 2;
+      loads[r] = cycle == 2 * r + 2 && second;
+    end
     strobe_now = !second && cycle >= 2 && cycle <= 8 && cycle % 2 == 0;
-    return {cycle <= 9, cycle == 0, cycle == 0, cycle <= 9, rows, strobe_now, loads, cycle >= 10};
+    return {cycle <= 8, cycle == 0, cycle == 0, cycle <= 8 || (cycle == 9 && !second),
+            rows, strobe_now, loads, cycle >= 9};
   endfunction
 
   function automatic logic [13:0] reference();
-    return released ? expected(edges - 3, late_half) : '0;
+    return released ? expected(edges - 1, late_half) : '0;
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -73,7 +74,7 @@ module sequencer_tb;
         failures++;
         if (failures <= 20)
           $display("FAIL %0t ns %s: %s is %b, expected %b (cycle %0d)", $realtime, when,
-                   names[i], outputs[13 - i], want[13 - i], edges - 3);
+                   names[i], outputs[13 - i], want[13 - i], edges - 1);
       end
     end
   endtask
@@ -127,6 +128,15 @@ module sequencer_tb;
     rst_n = 1'b1;
   endtask
 
+  // release just after a rising edge, the longest wait for the first cycle
+  task automatic release_after_edge();
+    @(posedge clk);
+    #0.5;
+    edges = 0;
+    released = 1'b1;
+    rst_n = 1'b1;
+  endtask
+
   task automatic assert_reset(real delay);
     #(delay);
     rst_n = 1'b0;
@@ -134,6 +144,17 @@ module sequencer_tb;
     // every output must clear at once, not at the next edge
     #0.1;
     compare('0, "100 ps after reset");
+  endtask
+
+  // a reset, then a full read held for five cycles past ready
+  task automatic reset_and_read(real delay, bit after_edge, string run);
+    assert_reset(delay);
+    wait_edges(3);
+    for (int i = 0; i < 14; i++) changes[i] = 0;
+    if (after_edge) release_after_edge();
+    else            release_reset();
+    wait_edges(1 + 9 + 5);
+    check_changes(run);
   endtask
 
   initial begin
@@ -146,26 +167,22 @@ module sequencer_tb;
 
     // full sequence, held for five cycles past ready
     release_reset();
-    wait_edges(3 + 10 + 5);
+    wait_edges(1 + 9 + 5);
     check_changes("first read");
 
     // reset in the middle of load[1], then a full read
     assert_reset(0.0);
     wait_edges(3);
     release_reset();
-    wait_edges(3 + 4);
+    wait_edges(1 + 4);
     @(negedge clk);
     #1;
     if (load !== 4'b0010) begin
       failures++;
       $display("FAIL %0t ns: load is %b when the reset should interrupt load[1]", $realtime, load);
     end
-    assert_reset(2.0);
-    wait_edges(3);
-    for (int i = 0; i < 14; i++) changes[i] = 0;
-    release_reset();
-    wait_edges(3 + 10 + 5);
-    check_changes("read after an interrupted one");
+    reset_and_read(2.0, 1'b0, "read after an interrupted one");
+    reset_and_read(3.0, 1'b1, "read released after an edge");
 
     checking = 1'b0;
     #1;

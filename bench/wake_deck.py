@@ -22,19 +22,25 @@ WAVEFORM_NODES = ["pd", "vvdd", "rst_n", "mirror_en", "precharge", "row0", "row1
 # The operating point is the power-down state, so release can come early.
 CASES = {
     "read":     ("frafuse wake-up read, whole macro as transistors", 0, 20.0, None),
-    "pd_pulse": ("frafuse wake-up read restarted by a 5 ns pd pulse during load1", 0, 20.0, (220.0, 5.0)),
+    "pd_pulse": ("frafuse wake-up read restarted by a 5 ns pd pulse during load1", 0, 20.0, (158.0, 5.0)),
     "power_up": ("frafuse first read after the supply ramps with pd high", 1000.0, 1300.0, None),
     "states":   ("frafuse read from sequencer flops held in unfavourable states at release", 0, 0.0, None),
+    "phase":    ("frafuse wake-up read, reset released just after a rising clock edge", 0, 20.0, None),
+    "open":     ("frafuse wake-up read with every fuse open", 0, 20.0, None),
 }
+
+# resistance of an open fuse
+OPEN_FUSE = "1meg"
 
 # Flop outputs of the sequencer at the start of the states case: the step
 # counter in its halt state with ready, every row, the strobe and every load
 # set, and the synchroniser already active. Without the reset hold this
 # raises ready with no read.
 UNFAVOURABLE = {
-    "sync_0": 1, "active": 1, "entering_0": 1, "entering_1": 1, "entering_2": 0, "entering_3": 1,
-    "mirror_en": 0, "precharge": 1, "park": 1, "ref_sel": 0, "row0": 1, "row1": 1, "row2": 1, "row3": 1,
-    "ready": 1, "strobe_rise": 1, "strobe_fall": 0, "load0": 1, "load1": 1, "load2": 1, "load3": 1,
+    "armed": 1, "step_0": 1, "step_1": 0, "step_2": 0, "step_3": 1, "started": 0, "started_park": 0,
+    "ready": 1, "deselected": 0, "row0": 1, "row1": 1, "row2": 1, "row3": 1, "strobe_rise": 1,
+    "strobe_fall": 0, "load_open_0": 1, "load_open_1": 1, "load_open_2": 1, "load_open_3": 1,
+    "load_shut_0": 0, "load_shut_1": 0, "load_shut_2": 0, "load_shut_3": 0,
 }
 
 # Storage nodes of the kit's dfrtp and dfrtn flops, as levels for q = 1
@@ -158,7 +164,8 @@ def deck(case="read", sequencer=None):
         "",
     ]
     for bit in bits:
-        lines.append(f"Rfuse{bit} fuse{bit} 0 {{pattern == {fuse_parity(bit)} ? 5k : 300}}")
+        resistance = OPEN_FUSE if case == "open" else f"{{pattern == {fuse_parity(bit)} ? 5k : 300}}"
+        lines.append(f"Rfuse{bit} fuse{bit} 0 {resistance}")
     lines.append("")
     for bit in bits:
         row, column = divmod(bit, COLUMNS)
@@ -178,6 +185,8 @@ def deck(case="read", sequencer=None):
     probes += [f"v({name})" for name in outputs] + [f"v(shadow{bit})" for bit in bits]
     if case == "read":
         probes += [probe for probe in map(waveform_probe, WAVEFORM_NODES) if probe not in probes]
+    if case == "phase":
+        probes.append("v(clk)")
     saved = " ".join(probes)
     lines += [
         "",
@@ -212,12 +221,13 @@ def deck(case="read", sequencer=None):
         "let t_check = time[length(time) - 1] - 0.5n",
         "meas tran pattern_used find v(pattern_level) at=1n",
         "",
-        "* ready counts only once load3 has fallen",
+        "* ready counts only once load3 has risen, and with load3 low at the end",
         "meas tran t_release when v(pd)=$&half fall=last" if case != "states" else "let t_release = 0",
-        "meas tran t_load3_fall when v(load3)=$&half fall=last",
+        "meas tran t_load3_rise when v(load3)=$&half rise=last",
         "meas tran t_ready when v(ready)=$&half rise=last",
         "meas tran ready_end find v(ready) at=$&t_check",
-        "if (t_ready gt t_load3_fall) and (ready_end gt half)",
+        "meas tran load3_end find v(load3) at=$&t_check",
+        "if (t_ready gt t_load3_rise) and (ready_end gt half) and (load3_end lt half)",
         "  let release_to_ready_ns = (t_ready - t_release) * 1e9",
         '  echo "release_to_ready_ns = $&release_to_ready_ns"',
         "else",
@@ -242,7 +252,20 @@ def deck(case="read", sequencer=None):
         'echo "data_ramp_max_v = $&data_ramp_max_v"',
         "",
     ]
-    if case == "read":
+    if case == "phase":
+        lines += [
+        "* Reset release after the last rising clock edge at the macro's pin, and",
+        "* the wait to mirror enable, near a whole period when the edge was missed",
+        "meas tran t_clock_first when v(clk)=$&half rise=1",
+        "let since_clock = t_reset_release - t_clock_first",
+        "let release_phase_ns = 1e9 * (since_clock - 20n * floor(since_clock / 20n))",
+        'echo "release_phase_ns = $&release_phase_ns"',
+        "meas tran t_enable when v(xmacro.mirror_en)=$&half rise=last",
+        "let release_wait_ns = 1e9 * (t_enable - t_reset_release)",
+        'echo "release_wait_ns = $&release_wait_ns"',
+        "",
+        ]
+    if case in ("read", "open"):
         lines += [
         "* Leg start-up on the reference node of column 0, whose level is the leg",
         "* current times the reference leg's resistance. Clock edges and strobes",
@@ -266,7 +289,8 @@ def deck(case="read", sequencer=None):
     ]
     for bit in bits:
         lines.append(f"meas tran shadow_q{bit} find v(shadow{bit}) at=$&t_check")
-        lines.append(f"let bit_errors = bit_errors + abs((shadow_q{bit} gt half) - (pattern_used eq {fuse_parity(bit)}))")
+        blown = "1" if case == "open" else f"(pattern_used eq {fuse_parity(bit)})"
+        lines.append(f"let bit_errors = bit_errors + abs((shadow_q{bit} gt half) - {blown})")
     lines.append('echo "bit_errors = $&bit_errors"')
     if case == "read":
         lines += waveforms()

@@ -7,8 +7,10 @@ import os
 import subprocess
 from pathlib import Path
 
-from frafuse.measure import (MeasureError, crossing, fall_time, read_waveform, rise_time,
-                             start_time_constant)
+import numpy as np
+
+from frafuse.measure import (MeasureError, crossing, crossings, fall_time, read_waveform,
+                             rise_time, start_time_constant, value_at)
 from frafuse.spice import ERROR, VALUE, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +22,16 @@ FREQUENCY = 100e6
 
 # the blown fuse on row 1 of the nodes deck
 BLOWN_FUSE = 5e3
+
+# Release of the precharge. The recovery is fitted over RECOVERY_WINDOW after
+# the release, where the read's first row settles, rather than to the row's end,
+# because the first nanoseconds of the recovery are slower than its tail. At ff
+# the current rings through its final level there and the fit ends on the
+# slowest of SETTLE_TIMES with a small amplitude.
+RECOVERY_WINDOW = (2e-9, 8e-9)
+FIT_GRID        = 5e-12
+SETTLE_TIMES    = np.arange(0.2e-9, 40e-9, 10e-12)
+KICK_TIMES      = np.arange(5e-12, 1e-9, 5e-12)
 
 # ------------------------------------------------------------------------------
 # Running ngspice
@@ -101,6 +113,73 @@ def select_threshold(on_resistance, overdrive, low_resistance, low_overdrive):
     return overdrive - high * (overdrive - low_overdrive) / (high - low)
 
 
+def exponential_fit(time, deviation, constants):
+    """Time constant, from the candidates in constants, and initial value a of the
+    decay a exp(-t / tau) that fits deviation best in least squares, t from time[0]."""
+    time = np.asarray(time, dtype=float) - time[0]
+    deviation = np.asarray(deviation, dtype=float)
+    decays = np.exp(-time[None, :] / np.asarray(constants, dtype=float)[:, None])
+    amplitudes = decays @ deviation / np.sum(decays ** 2, axis=1)
+    errors = np.sum((deviation - amplitudes[:, None] * decays) ** 2, axis=1)
+    best = int(np.argmin(errors))
+    return float(constants[best]), float(amplitudes[best])
+
+
+def precharge_release(time, current, released, end):
+    """The leg current across the precharge's release, as fractions of its level at end.
+
+    From its precharge level p the current is kicked, 'delay' after the release,
+    onto a first-order recovery r(t) = 1 + (kick - 1) exp(-t / tau_settle), and
+    follows it with a lag, i = r(t) + (p - kick) exp(-t / tau_kick), t from the
+    kick. Both parts are least-squares fits on a grid: the recovery over
+    RECOVERY_WINDOW, and the delay and tau_kick from the moment the current is
+    half-way from p to the recovery up to the window's start.
+    Returns p, the delay, the kick, tau_kick and tau_settle.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    first, last = RECOVERY_WINDOW
+    if not released + last < end:
+        raise MeasureError(f"the recovery window ends after {end:g} s")
+    settled = value_at(time, current, end)
+    if not settled > 0:
+        raise MeasureError(f"leg current {settled:g} A at the end of the recovery")
+
+    # recovery
+    after = np.arange(first, last, FIT_GRID)
+    deviation = np.interp(released + after, time, current) / settled - 1
+    settle_time, initial = exponential_fit(after, deviation, SETTLE_TIMES)
+
+    def recovery(moment):
+        return 1 + initial * np.exp(-(moment - first) / settle_time)
+
+    # Kick. The switches' own spike comes before the current is half-way to
+    # the recovery, and is left out of the fit.
+    after = np.arange(0, first, FIT_GRID)
+    level = np.interp(released + after, time, current) / settled
+    precharge = level[0]
+    if precharge == recovery(0.0):
+        raise MeasureError("the release does not move the leg current")
+    halfway = crossings(after, (level - recovery(after)) / (precharge - recovery(0.0)), 0.5,
+                        rising=False)
+    if not halfway:
+        raise MeasureError(f"the kick is not half done {first:g} s after the release")
+    fitted = after >= halfway[-1]
+    best = None
+    for delay in after:
+        since = np.clip(after - delay, 0, None)
+        model = np.where(after < delay, precharge,
+                         recovery(after) + (precharge - recovery(delay)) * np.exp(-since / KICK_TIMES[:, None]))
+        errors = np.sum((model - level)[:, fitted] ** 2, axis=1)
+        pick = int(np.argmin(errors))
+        if best is None or errors[pick] < best[0]:
+            best = (errors[pick], delay, KICK_TIMES[pick])
+    _, delay, kick_time = best
+    if not delay < after[-1]:
+        raise MeasureError(f"no kick within {first:g} s of the release")
+    return precharge, delay, float(recovery(delay)), float(kick_time), settle_time
+
+
 def parameters_from(nodes, startup, latch, vdd):
     bitline_v, fuse_v, reference_v = need(nodes, ["bitline_v", "fuse_v", "reference_v"], "nodes")
     leg_current = fuse_v / BLOWN_FUSE
@@ -119,10 +198,14 @@ def parameters_from(nodes, startup, latch, vdd):
     coupling = coupling_capacitance(transfer, bitline_z)
     park_v, = need(nodes, ["park_bitline_v"], "nodes")
 
-    wave = read_waveform(startup, ["mirror_en", "row0", "leg", "row0_in"])
+    wave = read_waveform(startup, ["mirror_en", "precharge_in", "row0", "leg", "row0_in"])
     time = wave["time"]
     enabled = crossing(time, wave["mirror_en"], vdd / 2)
-    mirror_time, _ = start_time_constant(time, wave["leg"], enabled, time[-1], 0.02)
+    released = crossing(time, wave["precharge_in"], vdd / 2, rising=False, after=enabled)
+    mirror_time, _ = start_time_constant(time, wave["leg"], enabled, released, 0.02)
+    row_ended = crossing(time, wave["row0_in"], vdd / 2, rising=False)
+    precharge, release_delay, kick, kick_time, settle_time = precharge_release(
+        time, wave["leg"], released, row_ended)
     rise = rise_time(time, wave["row0"], 0.0, vdd) / 0.8
     selected = crossing(time, wave["row0"], vdd / 2)
     fall = fall_time(time, wave["row0"], 0.0, vdd, after=selected) / 0.8
@@ -135,7 +218,12 @@ def parameters_from(nodes, startup, latch, vdd):
     return {
         "VDD": vdd,
         "LEG_CURRENT": leg_current,
+        "PRECHARGE_CURRENT": precharge * leg_current,
         "MIRROR_TIME": mirror_time,
+        "RELEASE_DELAY": release_delay,
+        "KICK_CURRENT": kick * leg_current,
+        "KICK_TIME": kick_time,
+        "SETTLE_TIME": settle_time,
         "SELECT_RESISTANCE": on_resistance,
         "SELECT_THRESHOLD": threshold,
         "SELECT_SOURCE": fuse_v,

@@ -31,8 +31,14 @@ CONDITIONS = (
 CORNER_NAMES = tuple(condition.name for condition in CONDITIONS[:5])
 
 
+def kit_root():
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set: it must name the folder that holds sky130A")
+    return Path(os.environ["PDK_ROOT"], "sky130A")
+
+
 def library_path():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    return kit_root() / "libs.tech/combined/sky130.lib.spice"
 
 
 def model_lines(process, res="typ"):
@@ -57,7 +63,7 @@ def model_lines(process, res="typ"):
 
 
 def cell_library():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    return kit_root() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def header(condition):

@@ -14,8 +14,12 @@ from frafuse.spice import VALUE
 from frafuse.measure import MeasureError, crossing, error_pct, read_waveform, settling_time, value_at
 
 COLUMN_DECK = ROOT / "bench" / "column.sp"
-MODEL_SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "read_path.sv",
-                 ROOT / "model" / "read_tb.sv"]
+SEQUENCER = ROOT / "rtl" / "sequencer.sv"
+PARAMETER_PACKAGE = ROOT / "model" / "read_path_parameters.sv"
+MODEL_SOURCES = [ROOT / "model" / "read_path.sv", ROOT / "model" / "read_tb.sv"]
+
+# a parameter of the package, with its default
+DECLARATION = re.compile(r"^(\s*parameter\s+real\s+(\w+)\s*=\s*)([^;]+)(;.*)$", re.MULTILINE)
 
 WAVE_NAMES = ["bitline", "reference", "row0", "row1", "row2", "row3", "strobe", "data"]
 BAND = 5e-3
@@ -61,13 +65,35 @@ def read_settling(wave, vdd):
 # Runs
 # ------------------------------------------------------------------------------
 
+def corner_package(parameters, folder):
+    """The model's parameter package with the block simulations' values in place
+    of its defaults, written into folder."""
+    declared = []
+
+    def value(match):
+        name = match.group(2)
+        declared.append(name)
+        if name not in parameters:
+            raise SimulationError(f"the block simulations give no value of {name}")
+        return f"{match.group(1)}{parameters[name]:.9g}{match.group(4)}"
+
+    text = DECLARATION.sub(value, PARAMETER_PACKAGE.read_text())
+    unknown = sorted(set(parameters) - set(declared))
+    if unknown:
+        raise SimulationError(f"{', '.join(unknown)} not in {PARAMETER_PACKAGE.name}")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / PARAMETER_PACKAGE.name
+    path.write_text(text)
+    return path
+
+
 def run_model(parameters, folder, pattern=0, wave=True):
     """Compile and run the model's read bench; return its printed figures."""
-    folder.mkdir(parents=True, exist_ok=True)
-    overrides = [f"-Pread_tb.{name}={value:.9g}" for name, value in parameters.items()]
+    package = corner_package(parameters, folder)
     binary = folder / "read_tb.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "read_tb",
-                               *overrides, "-o", str(binary), *map(str, MODEL_SOURCES)],
+                               "-o", str(binary), str(SEQUENCER), str(package),
+                               *map(str, MODEL_SOURCES)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise SimulationError(f"iverilog failed:\n{compiled.stderr}")
@@ -166,6 +192,11 @@ def main(arguments=None):
 
     print(f"leg_current_ua = {parameters['LEG_CURRENT'] * 1e6:.4f}")
     print(f"mirror_time_ns = {parameters['MIRROR_TIME'] * 1e9:.4f}")
+    print(f"precharge_current_ua = {parameters['PRECHARGE_CURRENT'] * 1e6:.4f}")
+    print(f"kick_current_ua = {parameters['KICK_CURRENT'] * 1e6:.4f}")
+    print(f"release_delay_ns = {parameters['RELEASE_DELAY'] * 1e9:.4f}")
+    print(f"kick_time_ns = {parameters['KICK_TIME'] * 1e9:.4f}")
+    print(f"settle_time_ns = {parameters['SETTLE_TIME'] * 1e9:.4f}")
     print(f"select_resistance_ohm = {parameters['SELECT_RESISTANCE']:.2f}")
     print(f"bitline_cap_ff = {parameters['BITLINE_CAP'] * 1e15:.3f}")
     print(f"reference_cap_ff = {parameters['REFERENCE_CAP'] * 1e15:.3f}")
@@ -177,7 +208,8 @@ def main(arguments=None):
     print(f"settling_error_pct = {error_pct(model_settling, column_settling):.3f}")
 
     print("sources:")
-    print(f"  leg current, mirror time, select: mirror_bias {mirror}, sense_column {column}")
+    print(f"  leg current, its precharge and release, select: mirror_bias {mirror}, "
+          f"sense_column {column}")
     print(f"  node capacitances: sense_column {column}")
     print(f"  latch decision and offset: sense_latch {latch}")
     print("  model_differential_mv, model_settling_ns, model_read_failures: model")

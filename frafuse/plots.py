@@ -49,27 +49,26 @@ def column_read(waves, strobes, states, title, run_label, path):
 
 
 # ------------------------------------------------------------------------------
-# Differential at every corner
+# Differential at every corner and condition
 # ------------------------------------------------------------------------------
 
-def differential_bars(series, corners, limit, title, run_label, path):
-    """series: label -> {corner: worst differential in mV}"""
+def differential_bars(series, limit, title, run_label, path):
+    """series: label -> {corner or condition: differential in mV}"""
+    places = list(dict.fromkeys(place for by_place in series.values() for place in by_place))
     figure, axes = plt.subplots(figsize=SIZE)
     width = 0.8 / len(series)
-    positions = np.arange(len(corners))
-    for index, (label, by_corner) in enumerate(series.items()):
-        heights = [by_corner.get(corner, np.nan) for corner in corners]
-        offsets = positions + (index - (len(series) - 1) / 2) * width
-        bars = axes.bar(offsets, heights, width, label=label)
-        axes.bar_label(bars, fmt="%.1f", fontsize=8)
+    positions = np.arange(len(places))
+    for index, (label, by_place) in enumerate(series.items()):
+        heights = [by_place.get(place, np.nan) for place in places]
+        bars = axes.bar(positions + (index - (len(series) - 1) / 2) * width, heights, width, label=label)
+        axes.bar_label(bars, ["" if np.isnan(height) else f"{height:.1f}" for height in heights], fontsize=7)
     axes.axhline(limit, color="tab:red", linestyle="--", label=f"limit, at least {limit:g} mV")
-    axes.set_xticks(positions, corners)
-    axes.set_xlabel("corner")
-    axes.set_ylabel("worst sense differential (mV)")
-    axes.set_ylim(0, None)
+    axes.set_xticks(positions, [place.replace(" ", "\n") for place in places], fontsize=8)
+    axes.set_ylabel("sense differential (mV)")
+    axes.set_ylim(0, 1.3 * max(limit, np.nanmax([value for by_place in series.values() for value in by_place.values()])))
     axes.set_title(title)
     axes.grid(axis="y", alpha=0.3)
-    axes.legend(loc="lower right")
+    axes.legend(loc="upper center", ncol=3, fontsize=8)
     finish(figure, run_label, path)
 
 
@@ -82,7 +81,7 @@ def offset_samples(samples, mean, sigma, title, run_label, path):
     numbers = np.arange(1, len(samples) + 1)
     axes.plot(numbers, samples, "o", color="tab:blue", label="offset of each sample")
     axes.axhline(mean, color="tab:green", label=f"mean {mean:.2f} mV")
-    axes.axhspan(mean - sigma, mean + sigma, color="tab:green", alpha=0.15, label=f"mean +- sigma ({sigma:.2f} mV)")
+    axes.axhspan(mean - sigma, mean + sigma, color="tab:green", alpha=0.15, label=f"mean +- signoff's sigma ({sigma:.2f} mV)")
     axes.axhline(0, color="0.5", linewidth=0.8)
     low, high = min(0.0, float(np.min(samples))), float(np.max(samples))
     axes.set_ylim(low - 0.05 * (high - low), high + 0.3 * (high - low))

@@ -8,6 +8,7 @@ from devices import (CONTACT, ENDCAP, IMPLANT, RES_GAP, RES_RPM, RES_WIDTH, SD_L
                      Mos, gate_bar, gate_pad, label, mos, poly_contact, rect, res_high_po, strap, tap, um,
                      via_stack)
 from latch import RAIL_HEIGHT
+from schematic import claim, count_instances
 
 # ------------------------------------------------------------------------------
 # Floor plan, nm
@@ -39,7 +40,69 @@ CLEAR        = 500    # taps kept this far from the resistor's rpm
 RES_SPACE    = 800    # replica diffusion to the resistor's first strip
 HEAD_BELOW   = 1450   # replica rail to the resistor body
 STRAP_Y      = 1100   # replica rail to the ref_bottom strap
-SELECT_L     = 150
+
+# ------------------------------------------------------------------------------
+# Devices of the schematic in each part of the drawing, and their fingers
+# ------------------------------------------------------------------------------
+# Widths and lengths come from the netlists of the column's subcircuits
+# (schematic.claim), so that the drawing has no sizes of its own; the finger
+# count of each device is the layout's. A part draws its devices alike, so they
+# must agree in size. The column holds CELLS fuse cells, and the reference leg
+# one dummy select for each cell but the selected one.
+
+CELLS = 4
+INSTANCES = {"leg_source": 1, "fuse_cell": CELLS, "ref_leg": 1, "sense_latch": 1}
+PARTS = {
+    "leg_source": {
+        "mirror":  (("XMfuse_mirror", "XMref_mirror"), 2),
+        "cascode": (("XMfuse_cascode", "XMref_cascode"), 2),
+        "park":    (("XMpark", "XMref_park"), 1),
+    },
+    "fuse_cell": {
+        "select":  (("XMsel",), 1),
+    },
+    "ref_leg": {
+        "replica":   (("XMselect",), 1),
+        "dummy":     (tuple(f"XMdummy{k}" for k in range(1, CELLS)), 1),
+        "reference": (("XRreference",), 1),
+    },
+}
+
+
+def column_parts(netlist):
+    """Sizes of each part of the column, from its netlists, checked against
+    what the drawing assumes of them."""
+    count_instances(netlist.subckt("sense_column"), INSTANCES)
+    parts = {}
+    for subckt, plan in PARTS.items():
+        parts.update(claim(netlist.subckt(subckt), plan))
+    kinds = {"mirror": P, "cascode": LVT, "park": N, "select": N, "replica": N, "dummy": N,
+             "reference": "res_high_po"}
+    for name, kind in kinds.items():
+        if parts[name].kind != kind:
+            raise ValueError(f"{name}: the layout draws {kind}, the netlist has {parts[name].kind} "
+                             f"({', '.join(parts[name].devices)})")
+    # both rows of the leg pair have one width, and the bands of NMOS one length
+    legs = parts["mirror"], parts["cascode"]
+    if legs[0].w / legs[0].fingers != legs[1].w / legs[1].fingers:
+        raise ValueError("the mirror and cascode fingers of the legs are drawn equally wide, but the netlist's differ")
+    select = parts["select"]
+    for name in ("replica", "dummy"):
+        if (parts[name].w, parts[name].fingers) != (select.w, select.fingers):
+            raise ValueError(f"the {name} is drawn as wide as the fuse cell's select, but the netlist's differs")
+    for name in ("replica", "dummy", "park"):
+        if parts[name].l != select.l or parts[name].fingers != 1:
+            raise ValueError(f"the {name} is drawn as a single finger as long as the fuse cell's select, "
+                             f"but the netlist's differs")
+    if select.fingers != 1:
+        raise ValueError("the selects are drawn with one finger each")
+    if um(parts["reference"].w) != RES_WIDTH:
+        raise ValueError(f"the reference is drawn as the kit's {RES_WIDTH / 1000:g} um res_high_po, "
+                         f"the netlist has w = {parts['reference'].w:g}")
+    if len(MIRROR_ROW) - 1 != 2 * legs[0].fingers or len(CASCODE_ROW) != 2 * legs[1].fingers:
+        raise ValueError("MIRROR_ROW and CASCODE_ROW hold the finger counts of the legs")
+    return parts
+
 
 # ------------------------------------------------------------------------------
 # Leg pair, ABBA in both rows
@@ -52,7 +115,6 @@ SELECT_L     = 150
 
 MIRROR_ROW  = ["fuse_mid", "vvdd", "ref_mid", "vvdd", "fuse_mid"]
 CASCODE_ROW = [["bl", "fuse_mid"], ["ref_mid", "ref"], ["ref", "ref_mid"], ["fuse_mid", "bl"]]
-MIRROR_L, CASCODE_L = 500, 350
 P, LVT, N = "pfet_01v8", "pfet_01v8_lvt", "nfet_01v8"
 
 
@@ -102,13 +164,14 @@ def field_dummy(cell, left, bottom, top, length):
     return rect(cell, "poly", db.Box(left, bottom, left + length, top))
 
 
-def leg_rows(cell, sizes, axis, bottom, width):
+def leg_rows(cell, parts, axis, bottom, width):
     """Cascode row above the well's bottom tap, mirror row above it.
 
     bottom is the lower edge of the n-well. Returns the top edge of the well,
     the y of both vvdd rails and the x and y of the bl and ref drains.
     """
-    w = even(sizes["leg_width"] / 2)
+    w = even(parts["mirror"].w / parts["mirror"].fingers)
+    mirror_l, cascode_l = um(parts["mirror"].l), um(parts["cascode"].l)
     tap_y = bottom + WELL_OVER + RAIL_TAP // 2
     cascode_bottom = tap_y + WELL_TAP
     cascode_top = cascode_bottom + w
@@ -120,28 +183,28 @@ def leg_rows(cell, sizes, axis, bottom, width):
     ties = []
 
     # mirror row, field dummies at both ends on vvdd
-    length = len(MIRROR_ROW) * 290 + (len(MIRROR_ROW) - 1) * MIRROR_L
-    mirror = mos(cell, P, axis - length // 2, mirror_bottom, w, MIRROR_L, len(MIRROR_ROW) - 1)
+    length = len(MIRROR_ROW) * 290 + (len(MIRROR_ROW) - 1) * mirror_l
+    mirror = mos(cell, P, axis - length // 2, mirror_bottom, w, mirror_l, len(MIRROR_ROW) - 1)
     bar = gate_bar(cell, mirror, list(range(len(mirror.gates))), "bottom", gap=300)
     strap(cell, bar)
     label(cell, "met1", "vbp", hline(cell, vbp_y, 0, width))
     pad_y = mirror_top + PAD_Y
-    for left in (mirror.diff.left - DUMMY_GAP - MIRROR_L, mirror.diff.right + DUMMY_GAP):
-        field_dummy(cell, left, mirror_bottom - ENDCAP, pad_y + STRIP // 2, MIRROR_L)
-        ties.append(poly_contact(cell, left + MIRROR_L // 2, pad_y, horizontal=False))
+    for left in (mirror.diff.left - DUMMY_GAP - mirror_l, mirror.diff.right + DUMMY_GAP):
+        field_dummy(cell, left, mirror_bottom - ENDCAP, pad_y + STRIP // 2, mirror_l)
+        ties.append(poly_contact(cell, left + mirror_l // 2, pad_y, horizontal=False))
     ties += [li for net, li in zip(MIRROR_ROW, mirror.sd) if net == "vvdd"]
 
     # cascode row, a diffusion for each group, field dummies around them
-    spacing = 2 * DUMMY_GAP + CASCODE_L
-    lengths = [len(regions) * 290 + (len(regions) - 1) * CASCODE_L for regions in CASCODE_ROW]
+    spacing = 2 * DUMMY_GAP + cascode_l
+    lengths = [len(regions) * 290 + (len(regions) - 1) * cascode_l for regions in CASCODE_ROW]
     x = axis - (sum(lengths) + (len(lengths) - 1) * spacing) // 2
-    cascodes, dummies = [], [x - DUMMY_GAP - CASCODE_L]
+    cascodes, dummies = [], [x - DUMMY_GAP - cascode_l]
     for regions, length in zip(CASCODE_ROW, lengths):
-        cascodes.append(mos(cell, LVT, x, cascode_bottom, w, CASCODE_L, len(regions) - 1, implants=False))
+        cascodes.append(mos(cell, LVT, x, cascode_bottom, w, cascode_l, len(regions) - 1, implants=False))
         x += length
         dummies.append(x + DUMMY_GAP)
         x += spacing
-    row = db.Box(dummies[0], cascode_bottom, dummies[-1] + CASCODE_L, cascode_top)
+    row = db.Box(dummies[0], cascode_bottom, dummies[-1] + cascode_l, cascode_top)
     rect(cell, "psdm", row.enlarged(IMPLANT, IMPLANT))
     rect(cell, "lvtn", row.enlarged(THRESHOLD, THRESHOLD))
     gates = [gate for device in cascodes for gate in device.gates]
@@ -152,10 +215,10 @@ def leg_rows(cell, sizes, axis, bottom, width):
     # the cascode's field dummies meet on a poly strip below the row
     strip_top = cascode_bottom - STRIP_GAP
     for left in dummies:
-        field_dummy(cell, left, strip_top - STRIP, cascode_top + ENDCAP, CASCODE_L)
-    rect(cell, "poly", db.Box(dummies[0], strip_top - STRIP, dummies[-1] + CASCODE_L, strip_top))
+        field_dummy(cell, left, strip_top - STRIP, cascode_top + ENDCAP, cascode_l)
+    rect(cell, "poly", db.Box(dummies[0], strip_top - STRIP, dummies[-1] + cascode_l, strip_top))
     for left in (dummies[0], dummies[-1]):
-        ties.append(poly_contact(cell, left + CASCODE_L // 2, strip_top - STRIP // 2, horizontal=False))
+        ties.append(poly_contact(cell, left + cascode_l // 2, strip_top - STRIP // 2, horizontal=False))
 
     # fuse_mid and ref_mid: mirror drains down, cascode sources up, to their tracks
     tracks = {"fuse_mid": fm_y, "ref_mid": rm_y}
@@ -197,9 +260,9 @@ def leg_rows(cell, sizes, axis, bottom, width):
 # Every select is drawn alike: drain on the left under its trunk, source on
 # the right, gate pad above on the band's gate line, vss rail below.
 
-def select(cell, x, rail_y, w):
+def select(cell, x, rail_y, w, l):
     """NMOS of one band with its drain centred on x; returns the Mos."""
-    return mos(cell, N, x - SD_LENGTH // 2, rail_y + RAIL_GAP, w, SELECT_L, 1, implants=False)
+    return mos(cell, N, x - SD_LENGTH // 2, rail_y + RAIL_GAP, w, l, 1, implants=False)
 
 
 def band_top(rail_y, w):
@@ -276,16 +339,20 @@ def latch_pins(latch):
     return pins
 
 
-def draw_sense_column(layout, sizes, latch):
+def draw_sense_column(layout, netlist, latch):
+    """netlist: schematic.Netlist of the folder that holds sense_column.spice
+    and its subcircuits."""
+    parts = column_parts(netlist)
     cell = layout.create_cell("sense_column")
     pins = latch_pins(latch)
     frame = latch.bbox()
     width = CHANNEL + frame.width()
-    select_w = even(sizes["select_width"])
-    park_w = um(1.0)
+    select_w = even(parts["select"].w)
+    park_w = um(parts["park"].w)
+    select_l = um(parts["select"].l)
 
     # reference resistor body, the l that Magic extracts
-    body = um(sizes["ref_length"])
+    body = um(parts["reference"].l)
 
     # latch, with strobe and the ref_sel jog below it
     strobe_y, jog_y, latch_y = 400, 960, 1300
@@ -324,12 +391,12 @@ def draw_sense_column(layout, sizes, latch):
 
     # bands from the latch up: replica, cells 3 to 0, park
     bands = [("ref_sel", None, "replica", select_w)]
-    bands += [(f"row{k}", f"fuse{k}", "dummy" if k < 3 else None, select_w) for k in (3, 2, 1, 0)]
+    bands += [(f"row{k}", f"fuse{k}", "dummy" if k < CELLS - 1 else None, select_w) for k in reversed(range(CELLS))]
     bands.append(("park", "park", "dummy", park_w))
 
     rail_y = input_y + 800
     rails = []
-    row_right = SD_LENGTH // 2 + SELECT_L + SD_LENGTH
+    row_right = SD_LENGTH // 2 + select_l + SD_LENGTH
     resistor_x = ref_x + row_right + RES_SPACE + RES_WIDTH + RES_GAP
     for line, left, right, w in bands:
         rails.append(rail_y)
@@ -339,7 +406,7 @@ def draw_sense_column(layout, sizes, latch):
         rect(cell, "nsdm", row.enlarged(IMPLANT, IMPLANT))
 
         if left:
-            device = select(cell, bl_x, rail_y, w)
+            device = select(cell, bl_x, rail_y, w, select_l)
             drain_to_trunk(cell, device)
             gate_to_line(cell, device)
             source = device.sd[1]
@@ -349,7 +416,7 @@ def draw_sense_column(layout, sizes, latch):
                 label(cell, "met2", left, source_pad(cell, source))
 
         if right:
-            device = select(cell, ref_x, rail_y, w)
+            device = select(cell, ref_x, rail_y, w, select_l)
             drain_to_trunk(cell, device)
             if right == "dummy":
                 gate_to_source(cell, device, rail_y)
@@ -373,7 +440,7 @@ def draw_sense_column(layout, sizes, latch):
     bl_track = park_line + TRACK_PITCH
     ref_track = bl_track + TRACK_PITCH
     well_bottom = ref_track + 400
-    top, vvdd_rails, drains = leg_rows(cell, sizes, axis, well_bottom, width)
+    top, vvdd_rails, drains = leg_rows(cell, parts, axis, well_bottom, width)
     span = max(abs(x - axis) for net in drains for x, _ in drains[net]) + 200
     for net, y, trunk in (("bl", bl_track, bl_x), ("ref", ref_track, ref_x)):
         for x, y_drain in drains[net]:

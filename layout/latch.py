@@ -9,34 +9,35 @@ import klayout.db as db
 from devices import (CONTACT, CONTACT_GAP, ENDCAP, IMPLANT, LI_OVER, PAD_GAP, POLY_OVER, POLY_SIDE,
                      SD_LENGTH, WELL_OVER, cuts, gate_bar, gate_pad, label, mos, poly_contact, rect,
                      square, strap, tap, um, via_stack)
+from schematic import claim
 
 # ------------------------------------------------------------------------------
-# Device sizes as in the schematic: whole width (um), length (um), fingers
+# Devices of the schematic in each part of the drawing, and their fingers
 # ------------------------------------------------------------------------------
-# A width given by name comes from sizes.spice.
+# Widths and lengths come from netlist/sense_latch.spice (schematic.claim), so
+# that the drawing has no sizes of its own; the finger count of each device is
+# the layout's. A part draws its devices alike, so they must agree in size.
 
-SIZES = {
-    "phase1_p":    (1.0,          0.15, 1),
-    "phase1_n":    (0.5,          0.15, 1),
-    "phase2_p":    (1.0,          0.15, 1),
-    "phase2_n":    (0.5,          0.15, 1),
-    "phase3_p":    (3.0,          0.15, 2),
-    "phase3_n":    (1.5,          0.15, 2),
-    "hold":        ("pair_width", 0.5,  4),
-    "input":       ("pair_width", 0.5,  4),
-    "tail":        (6.0,          0.15, 2),
-    "cross_p":     (8.0,          0.15, 2),
-    "cross_n":     (2.0,          0.3,  2),
-    "reset":       (0.5,          0.15, 1),
-    "reset_drain": (0.5,          0.15, 1),
-    "invert_p":    (1.0,          0.15, 1),
-    "invert_n":    (2.0,          0.15, 1),
-    "nand2_p":     (2.0,          0.15, 1),
-    "nand2_n":     (1.0,          0.15, 1),
-    "nand3_p":     (1.0,          0.15, 1),
-    "nand3_n":     (2.0,          0.15, 1),
-    "out_p":       (4.0,          0.15, 2),
-    "out_n":       (2.0,          0.15, 2),
+PARTS = {
+    "phase_p":     (("XMphase1_p", "XMphase2_p"), 1),   # the two strobe phases share a strip
+    "phase_n":     (("XMphase1_n", "XMphase2_n"), 1),
+    "phase3_p":    (("XMphase3_p",), 2),
+    "phase3_n":    (("XMphase3_n",), 2),
+    "hold":        (("XMhold_p", "XMhold_n"), 4),
+    "input":       (("XMin_p", "XMin_n"), 4),
+    "tail":        (("XMtail",), 2),
+    "cross_p":     (("XMcross_pc", "XMcross_ps"), 2),
+    "cross_n":     (("XMcross_nc", "XMcross_ns"), 2),
+    "reset":       (("XMreset_clear", "XMreset_set"), 1),
+    "reset_drain": (("XMreset_drain_clear", "XMreset_drain_set"), 1),
+    "invert_p":    (("XMinvert_cp", "XMinvert_sp"), 1),
+    "invert_n":    (("XMinvert_cn", "XMinvert_sn"), 1),
+    "nand2_p":     (("XMq_p1", "XMq_p2"), 1),
+    "nand2_n":     (("XMq_n1", "XMq_n2"), 1),
+    "nand3_p":     (("XMqn_p1", "XMqn_p2", "XMqn_p3"), 1),
+    "nand3_n":     (("XMqn_n1", "XMqn_n2", "XMqn_n3"), 1),
+    "out_p":       (("XMout_p",), 2),
+    "out_n":       (("XMout_n",), 2),
 }
 
 # ------------------------------------------------------------------------------
@@ -96,11 +97,12 @@ class Strip:
                      [MIRROR.get(n, n) for n in self.gates[::-1]], -self.right, self.pads)
 
 
-def strip(sizes, name, kind, regions, gates):
-    """Fingers of the device name, each its width over its finger count."""
-    width, length, count = SIZES[name]
-    if isinstance(width, str):
-        width = sizes[width]
+def strip(parts, name, kind, regions, gates):
+    """Fingers of the part name, each its devices' width over their finger count."""
+    part = parts[name]
+    width, length, count = part.w, part.l, part.fingers
+    if part.kind != kind:
+        raise ValueError(f"{name}: the layout draws {kind}, the netlist has {part.kind} ({', '.join(part.devices)})")
     assert len(regions) == len(gates) + 1, name
     assert um(width / count) >= MIN_WIDTH, f"{name}: {count} fingers of {width} um are below the kit's minimum width"
     return Strip(kind, um(width / count), um(length), regions, gates)
@@ -349,36 +351,36 @@ def tie(cell, shapes, rail):
 P, N = "pfet_01v8", "nfet_01v8"
 
 
-def input_strips(sizes):
+def input_strips(parts):
     """Input capacitors, input pair and tail, each quad with its mirror below."""
     strips = {
-        "hold_upper": strip(sizes, "hold", P, ["vvdd"] * 7, ["vvdd", "inp", "inp", "inn", "inn", "vvdd"]),
-        "hold_lower": strip(sizes, "hold", P, ["vvdd"] * 7, ["vvdd", "inn", "inn", "inp", "inp", "vvdd"]),
-        "pair_upper": strip(sizes, "input", P, ["tail", "drain_clear", "tail", "drain_set", "tail"],
+        "hold_upper": strip(parts, "hold", P, ["vvdd"] * 7, ["vvdd", "inp", "inp", "inn", "inn", "vvdd"]),
+        "hold_lower": strip(parts, "hold", P, ["vvdd"] * 7, ["vvdd", "inn", "inn", "inp", "inp", "vvdd"]),
+        "pair_upper": strip(parts, "input", P, ["tail", "drain_clear", "tail", "drain_set", "tail"],
                             ["inp", "inp", "inn", "inn"]),
-        "pair_lower": strip(sizes, "input", P, ["tail", "drain_set", "tail", "drain_clear", "tail"],
+        "pair_lower": strip(parts, "input", P, ["tail", "drain_set", "tail", "drain_clear", "tail"],
                             ["inn", "inn", "inp", "inp"]),
-        "tail": strip(sizes, "tail", P, ["vvdd", "tail", "vvdd"], ["evaluate_n", "evaluate_n"]),
+        "tail": strip(parts, "tail", P, ["vvdd", "tail", "vvdd"], ["evaluate_n", "evaluate_n"]),
     }
     for item in strips.values():
         item.x = -item.length // 2
     return strips
 
 
-def core_strips(sizes):
+def core_strips(parts):
     """Cross-coupled pair, resets and inverters; the set half mirrors the clear half."""
     lower = [
-        strip(sizes, "reset_drain", N, ["vss", "drain_clear"], ["evaluate_n"]),
-        strip(sizes, "invert_n", N, ["vss", "clear_n"], ["out_clear"]),
-        strip(sizes, "cross_n", N, ["vss", "out_clear", "vss"], ["out_set", "out_set"]),
-        strip(sizes, "reset", N, ["vss", "out_clear"], ["evaluate_n"]),
+        strip(parts, "reset_drain", N, ["vss", "drain_clear"], ["evaluate_n"]),
+        strip(parts, "invert_n", N, ["vss", "clear_n"], ["out_clear"]),
+        strip(parts, "cross_n", N, ["vss", "out_clear", "vss"], ["out_set", "out_set"]),
+        strip(parts, "reset", N, ["vss", "out_clear"], ["evaluate_n"]),
     ]
     length = sum(s.length for s in lower) + 3 * STRIP_GAP
     row_from(lower, -AXIS_GAP - length, [STRIP_GAP] * 3)
     reset_drain, invert_n, cross_n, _ = lower
     upper = [
-        strip(sizes, "invert_p", P, ["vvdd", "clear_n"], ["out_clear"]),
-        strip(sizes, "cross_p", P, ["drain_clear", "out_clear", "drain_clear"], ["out_set", "out_set"]),
+        strip(parts, "invert_p", P, ["vvdd", "clear_n"], ["out_clear"]),
+        strip(parts, "cross_p", P, ["drain_clear", "out_clear", "drain_clear"], ["out_set", "out_set"]),
     ]
     upper[0].x = invert_n.x
     upper[1].x = cross_n.x + (cross_n.length - upper[1].length) // 2
@@ -393,21 +395,19 @@ def core_strips(sizes):
     return upper, lower, places
 
 
-def logic_strips(sizes):
+def logic_strips(parts):
     """Strobe phases, SR latch and output buffer, p above n, phase3 on the axis."""
-    for first, second in (("phase1_p", "phase2_p"), ("phase1_n", "phase2_n")):
-        assert SIZES[first] == SIZES[second], "the two strobe phases share a strip"
     pairs = [
-        (strip(sizes, "nand3_p", P, ["vvdd", "q_n", "vvdd", "q_n"], ["enable", "q", "clear_n"]),
-         strip(sizes, "nand3_n", N, ["vss", None, None, "q_n"], ["enable", "q", "clear_n"])),
-        (strip(sizes, "out_p", P, ["vvdd", "data", "vvdd"], ["q_n", "q_n"]),
-         strip(sizes, "out_n", N, ["vss", "data", "vss"], ["q_n", "q_n"])),
-        (strip(sizes, "phase3_p", P, ["vvdd", "evaluate_n", "vvdd"], ["strobe_d", "strobe_d"]),
-         strip(sizes, "phase3_n", N, ["vss", "evaluate_n", "vss"], ["strobe_d", "strobe_d"])),
-        (strip(sizes, "phase1_p", P, ["strobe_n", "vvdd", "strobe_d"], ["strobe", "strobe_n"]),
-         strip(sizes, "phase1_n", N, ["strobe_n", "vss", "strobe_d"], ["strobe", "strobe_n"])),
-        (strip(sizes, "nand2_p", P, ["vvdd", "q", "vvdd"], ["set_n", "q_n"]),
-         strip(sizes, "nand2_n", N, ["q", None, "vss"], ["set_n", "q_n"])),
+        (strip(parts, "nand3_p", P, ["vvdd", "q_n", "vvdd", "q_n"], ["enable", "q", "clear_n"]),
+         strip(parts, "nand3_n", N, ["vss", None, None, "q_n"], ["enable", "q", "clear_n"])),
+        (strip(parts, "out_p", P, ["vvdd", "data", "vvdd"], ["q_n", "q_n"]),
+         strip(parts, "out_n", N, ["vss", "data", "vss"], ["q_n", "q_n"])),
+        (strip(parts, "phase3_p", P, ["vvdd", "evaluate_n", "vvdd"], ["strobe_d", "strobe_d"]),
+         strip(parts, "phase3_n", N, ["vss", "evaluate_n", "vss"], ["strobe_d", "strobe_d"])),
+        (strip(parts, "phase_p", P, ["strobe_n", "vvdd", "strobe_d"], ["strobe", "strobe_n"]),
+         strip(parts, "phase_n", N, ["strobe_n", "vss", "strobe_d"], ["strobe", "strobe_n"])),
+        (strip(parts, "nand2_p", P, ["vvdd", "q", "vvdd"], ["set_n", "q_n"]),
+         strip(parts, "nand2_n", N, ["q", None, "vss"], ["set_n", "q_n"])),
     ]
     for pmos, nmos in pairs:
         assert pmos.length == nmos.length
@@ -450,11 +450,13 @@ def logic_strips(sizes):
 # Drawn downwards from the top edge, clear half on the left; the cell is moved
 # to the origin at the end.
 
-def draw_sense_latch(layout, sizes):
+def draw_sense_latch(layout, netlist):
+    """netlist: schematic.Netlist of the folder that holds sense_latch.spice."""
     cell = layout.create_cell("sense_latch")
-    inputs = input_strips(sizes)
-    core_upper, core_lower, places = core_strips(sizes)
-    logic_upper, logic_lower, passes, logic_tracks = logic_strips(sizes)
+    parts = claim(netlist.subckt("sense_latch"), PARTS)
+    inputs = input_strips(parts)
+    core_upper, core_lower, places = core_strips(parts)
+    logic_upper, logic_lower, passes, logic_tracks = logic_strips(parts)
     drain_x, clear_x, reset_x = places["drain"], places["clear"], places["reset"]
     pin_x = -drain_x - 600
 

@@ -2,29 +2,13 @@
 // read_tb.sv: wake-up read of a fuse pattern through the model
 // ==============================================================================
 // Plusargs: +pattern=0 (checkerboard) or 1 (its complement), and +wave=FILE
-// for column 0's waveforms. The read path's parameters come in with -P.
+// for column 0's waveforms.
 
 `timescale 1ns / 1ps
 
-module read_tb #(
-  parameter real VDD                = 1.8,
-  parameter real LEG_CURRENT        = 40e-6,
-  parameter real MIRROR_TIME        = 5e-9,
-  parameter real SELECT_RESISTANCE  = 300.0,
-  parameter real SELECT_THRESHOLD   = 0.6,
-  parameter real SELECT_SOURCE      = 0.2,
-  parameter real SELECT_COUPLING    = 2e-15,
-  parameter real ROW_RISE           = 0.3e-9,
-  parameter real ROW_FALL           = 0.3e-9,
-  parameter real ROW_RISE_DELAY     = 0.2e-9,
-  parameter real ROW_FALL_DELAY     = 0.1e-9,
-  parameter real PARK_RESISTANCE    = 1e3,
-  parameter real REFERENCE_PATH     = 2.6e3,
-  parameter real BITLINE_CAP        = 70e-15,
-  parameter real REFERENCE_CAP      = 60e-15,
-  parameter real LATCH_OFFSET       = 0.0,
-  parameter real LATCH_DECISION     = 1e-9
-);
+module read_tb;
+
+  import read_path_parameters::*;
 
   localparam real PERIOD = 20.0;
 
@@ -40,17 +24,8 @@ module read_tb #(
     .row, .strobe, .load, .ready
   );
 
-  read_path #(
-    .VDD(VDD), .LEG_CURRENT(LEG_CURRENT), .MIRROR_TIME(MIRROR_TIME),
-    .SELECT_RESISTANCE(SELECT_RESISTANCE), .SELECT_THRESHOLD(SELECT_THRESHOLD),
-    .SELECT_SOURCE(SELECT_SOURCE),
-    .SELECT_COUPLING(SELECT_COUPLING), .ROW_RISE(ROW_RISE), .ROW_FALL(ROW_FALL),
-    .ROW_RISE_DELAY(ROW_RISE_DELAY), .ROW_FALL_DELAY(ROW_FALL_DELAY),
-    .PARK_RESISTANCE(PARK_RESISTANCE), .REFERENCE_PATH(REFERENCE_PATH),
-    .BITLINE_CAP(BITLINE_CAP), .REFERENCE_CAP(REFERENCE_CAP),
-    .LATCH_OFFSET(LATCH_OFFSET), .LATCH_DECISION(LATCH_DECISION)
-  ) dut (
-    .mirror_en, .park, .ref_sel, .row, .strobe, .blown, .data
+  read_path dut (
+    .mirror_en, .precharge, .park, .ref_sel, .row, .strobe, .blown, .data
   );
 
   always #(PERIOD / 2) clk = !clk;
@@ -76,9 +51,9 @@ module read_tb #(
   string wave_file;
   bit dumping = 1'b0;
 
-  // from release to two cycles past ready, so the last row's deselect is in
+  // from release to a cycle past ready, which comes with the last row's deselect
   always @(posedge rst_n) dumping = 1'b1;
-  always @(posedge ready) dumping <= #(2 * PERIOD) 1'b0;
+  always @(posedge ready) dumping <= #(PERIOD) 1'b0;
 
   initial if ($value$plusargs("wave=%s", wave_file)) begin
     wave = $fopen(wave_file, "w");
@@ -138,7 +113,8 @@ module read_tb #(
       for (int c = 0; c < 16; c++)
         blown[16 * r + c] = ((r + c) % 2 == 1) ^ (pattern == 1);
 
-    // release in the low phase, away from either edge
+    // Release in the low phase, a quarter cycle ahead of the rising edge that
+    // starts cycle 0. Ready must rise at the start of cycle 9.
     repeat (3) @(negedge clk);
     #(PERIOD / 4);
     rst_n = 1'b1;
@@ -147,12 +123,18 @@ module read_tb #(
     fork
       @(posedge ready) ready_at = $realtime;
       begin
-        repeat (20) @(posedge clk);
+        repeat (10) @(posedge clk);
+        #(PERIOD / 4);
         failures++;
-        $display("FAIL: no ready 20 cycles after release");
+        $display("FAIL: no ready at the start of cycle 9");
       end
     join_any
     disable fork;
+    if ($abs(ready_at - released_at - (PERIOD / 4 + 9 * PERIOD)) > 0.001) begin
+      failures++;
+      $display("FAIL: ready %.3f ns after release, expected %.3f ns", ready_at - released_at,
+               PERIOD / 4 + 9 * PERIOD);
+    end
     repeat (3) @(posedge clk);
 
     for (int r = 0; r < 4; r++)

@@ -56,19 +56,20 @@ XMdischarge vvdd header_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 * vdd, which moved the release below 50 ns at sf. pd clears the capacitor
 * directly, so a 5 ns pulse restarts the full delay.
 
-* about 52 kohm and 1.7 pF, release 58 to 82 ns over the corners
-XRdelay       pd_n  delay vss  sky130_fd_pr__res_high_po w=0.35 l=55
+* about 55 kohm and 1.7 pF, release 55 to 69 ns over the corners
+XRdelay       pd_n  delay vss  sky130_fd_pr__res_high_po w=0.35 l=58
 XMdelay_cap   vss   delay vss vss sky130_fd_pr__pfet_01v8 w=15 l=15
 + ad=4.35 as=4.35 pd=30.58 ps=30.58
 * empties the capacitor within a 5 ns pulse
 XMdelay_clear delay pd    vss vss sky130_fd_pr__nfet_01v8 w=4  l=0.15
 + ad=1.16 as=1.16 pd=8.58  ps=8.58
 
-* trip point near mid-supply, PMOS on in power-down
-XMdelay1_p delay_n  delay   vdd vdd sky130_fd_pr__pfet_01v8     w=1.5 l=0.15
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMdelay1_n delay_n  delay   vss vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Trip point near mid-supply. The hvt PMOS moves the trip less between the
+* sf and fs skews than a regular one, which set a 60 to 82 ns spread.
+XMdelay1_p delay_n  delay   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3   l=0.15
++ ad=0.87  as=0.87  pd=6.58 ps=6.58
+XMdelay1_n delay_n  delay   vss vss sky130_fd_pr__nfet_01v8     w=1   l=0.15
++ ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMdelay2_p delay_ok delay_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1   l=0.15
 + ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMdelay2_n delay_ok delay_n vss vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15

@@ -18,87 +18,98 @@ module sequencer (
   // ----------------------------------------------------------------------------
   // Reset synchroniser
   // ----------------------------------------------------------------------------
-  // Every flop is cleared by rst_n directly. The release reaches the rest of
-  // the state only through these two flops, and until then every flop behind
-  // them has its reset value at its input, so a release near a clock edge
-  // can't start the sequence in a partial state.
+  // One flop, whose input is constant. A release inside its recovery window
+  // can leave it metastable for a while, but nothing samples it before the
+  // next rising edge, a whole cycle later. Every other flop is held at its
+  // reset value until armed is high, so the sequence can't start torn. Cycle 0
+  // starts at the edge that raises armed.
 
-  logic [1:0] sync;
+  logic armed;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sync <= 2'b00;
-    else        sync <= {sync[0], 1'b1};
-
-  wire active = sync[1];
+    if (!rst_n) armed <= 1'b0;
+    else        armed <= 1'b1;
 
   // ----------------------------------------------------------------------------
   // Cycle counter
   // ----------------------------------------------------------------------------
-  // step is 0 until the first active edge and k + 1 during cycle k. It stops
-  // at 11, so ready holds until the next reset.
+  // step is the cycle running now. It stops at 9, so ready holds until the
+  // next reset.
 
   logic [3:0] step;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)             step <= 4'd0;
-    else if (step != 4'd11) step <= active ? step + 4'd1 : 4'd0;
+    if (!rst_n)                     step <= 4'd0;
+    else if (armed && step != 4'd9) step <= step + 4'd1;
 
-  // cycle entered at the coming rising edge, and cycle running now
-  wire [3:0] entering = step;
-  wire [3:0] current  = step - 4'd1;
+  // cycle entered at the coming rising edge
+  wire [3:0] entering = armed ? step + 4'd1 : 4'd0;
 
   // ----------------------------------------------------------------------------
-  // Rising-edge outputs
+  // Rising-edge flops
   // ----------------------------------------------------------------------------
-  // Each output is its own flop so that none glitches on a decode.
+  // park has its own copy of the first-cycle flop, because two ports can't
+  // share a node in the netlist.
 
-  logic strobe_rise;
+  logic started, started_park, finished, strobe_rise;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      mirror_en   <= 1'b0;
-      precharge   <= 1'b0;
-      park        <= 1'b0;
-      ref_sel     <= 1'b0;
-      row         <= 4'b0000;
-      strobe_rise <= 1'b0;
-      ready       <= 1'b0;
+      started      <= 1'b0;
+      started_park <= 1'b0;
+      finished     <= 1'b0;
+      row          <= 4'b0000;
+      strobe_rise  <= 1'b0;
     end else begin
-      mirror_en   <= active && entering <= 4'd9;
-      precharge   <= active && entering == 4'd0;
-      park        <= active && entering == 4'd0;
-      ref_sel     <= active && entering <= 4'd9;
-      row[0]      <= entering == 4'd1 || entering == 4'd2;
-      row[1]      <= entering == 4'd3 || entering == 4'd4;
-      row[2]      <= entering == 4'd5 || entering == 4'd6;
-      row[3]      <= entering >= 4'd7 && entering <= 4'd9;
-      strobe_rise <= entering == 4'd2 || entering == 4'd4 ||
-                     entering == 4'd6 || entering == 4'd8;
-      ready       <= entering >= 4'd10;
+      started      <= armed;
+      started_park <= armed;
+      finished     <= armed && entering >= 4'd9;
+      row[0]       <= armed && (entering == 4'd1 || entering == 4'd2);
+      row[1]       <= armed && (entering == 4'd3 || entering == 4'd4);
+      row[2]       <= armed && (entering == 4'd5 || entering == 4'd6);
+      row[3]       <= armed && (entering == 4'd7 || entering == 4'd8);
+      strobe_rise  <= armed && (entering == 4'd2 || entering == 4'd4 ||
+                                entering == 4'd6 || entering == 4'd8);
     end
 
   // ----------------------------------------------------------------------------
-  // Falling-edge outputs
+  // Falling-edge flops
   // ----------------------------------------------------------------------------
-  // strobe_fall follows strobe_rise by half a cycle. strobe is their AND, and
-  // only one of its two inputs ever moves at a time, so it is glitch-free: it
-  // rises with strobe_rise, falls with strobe_fall, and stays low while
-  // strobe_rise falls half a cycle later.
+  // load_open[r] is high from the falling edge of row r's strobe cycle for one
+  // cycle, and load_shut[r] follows it by half a cycle.
 
-  logic strobe_fall;
+  logic       strobe_fall, deselected;
+  logic [3:0] load_open, load_shut;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      load        <= 4'b0000;
       strobe_fall <= 1'b0;
+      deselected  <= 1'b0;
+      load_open   <= 4'b0000;
     end else begin
-      load[0]     <= current == 4'd2;
-      load[1]     <= current == 4'd4;
-      load[2]     <= current == 4'd6;
-      load[3]     <= current == 4'd8;
       strobe_fall <= strobe_rise;
+      deselected  <= finished;
+      load_open   <= strobe_rise ? row : 4'b0000;
     end
 
-  assign strobe = strobe_rise && !strobe_fall;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) load_shut <= 4'b0000;
+    else        load_shut <= load_open;
+
+  // ----------------------------------------------------------------------------
+  // Outputs
+  // ----------------------------------------------------------------------------
+  // Each output is a flop, or the AND of two flops that never move at the
+  // same clock edge, so none glitches in the read. The first-cycle outputs
+  // rise with armed. The reference select and the latch enable outlast the
+  // last load by half a cycle, so data[c] holds while the host's latch shuts.
+
+  assign mirror_en = armed && !finished;
+  assign precharge = armed && !started;
+  assign park      = armed && !started_park;
+  assign ref_sel   = armed && !deselected;
+  assign strobe    = strobe_rise && !strobe_fall;
+  assign load      = load_open & ~load_shut;
+  assign ready     = finished;
 
 endmodule

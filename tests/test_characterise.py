@@ -7,10 +7,11 @@ import math
 import numpy as np
 import pytest
 
-from frafuse.characterise import (FREQUENCY, SimulationError, coupling_capacitance, need,
-                                  node_capacitance, run_deck, select_threshold)
+from frafuse.characterise import (FREQUENCY, SimulationError, coupling_capacitance,
+                                  exponential_fit, need, node_capacitance, precharge_release,
+                                  run_deck, select_threshold)
 from frafuse.measure import MeasureError
-from frafuse.model_bench import read_settling
+from frafuse.model_bench import corner_package, read_settling
 
 OMEGA = 2 * math.pi * FREQUENCY
 
@@ -67,6 +68,96 @@ def test_missing_figure_fails():
     assert need({"a": 1.0, "b": 2.0}, ["b", "a"], "nodes") == [2.0, 1.0]
     with pytest.raises(SimulationError, match="printed no c"):
         need({"a": 1.0}, ["a", "c"], "nodes")
+
+
+# ------------------------------------------------------------------------------
+# Precharge release
+# ------------------------------------------------------------------------------
+
+GRID = np.arange(0, 60e-9, 10e-12)
+
+
+def released_leg(before, delay, kick, kick_time, settle_time, settled=40e-6):
+    """Leg current of a release at 10 ns, in units of settled."""
+    since = np.clip(GRID - 10e-9 - delay, 0, None)
+    recovery = 1 + (kick - 1) * np.exp(-since / settle_time)
+    lagged = recovery + (before - kick) * np.exp(-since / kick_time)
+    return settled * np.where(GRID < 10e-9 + delay, before, lagged)
+
+
+def test_decay_known_answer():
+    time = np.linspace(2e-9, 8e-9, 1201)
+    constants = np.arange(1e-9, 10e-9, 10e-12)
+    assert exponential_fit(time, -0.05 * np.exp(-(time - 2e-9) / 4e-9), constants) == (
+        pytest.approx(4e-9, abs=1e-12), pytest.approx(-0.05, rel=1e-6))
+    assert exponential_fit(time, 0.02 * np.exp(-(time - 2e-9) / 7e-9), constants) == (
+        pytest.approx(7e-9, abs=1e-12), pytest.approx(0.02, rel=1e-6))
+
+
+def test_release_known_answer():
+    leg = released_leg(before=1.02, delay=0.9e-9, kick=0.94, kick_time=0.25e-9, settle_time=5e-9)
+    precharge, delay, kick, kick_time, settle_time = precharge_release(GRID, leg, 10e-9, 50e-9)
+    assert precharge == pytest.approx(1.02, abs=1e-4)
+    assert delay == pytest.approx(0.9e-9, abs=10e-12)
+    assert kick == pytest.approx(0.94, abs=1e-3)
+    assert kick_time == pytest.approx(0.25e-9, abs=20e-12)
+    assert settle_time == pytest.approx(5e-9, rel=1e-2)
+
+
+def test_release_kick_upwards():
+    leg = released_leg(before=0.97, delay=0.5e-9, kick=1.04, kick_time=0.2e-9, settle_time=3e-9)
+    precharge, delay, kick, kick_time, settle_time = precharge_release(GRID, leg, 10e-9, 40e-9)
+    assert precharge == pytest.approx(0.97, abs=1e-4)
+    assert delay == pytest.approx(0.5e-9, abs=10e-12)
+    assert kick == pytest.approx(1.04, abs=1e-3)
+    assert kick_time == pytest.approx(0.2e-9, abs=20e-12)
+    assert settle_time == pytest.approx(3e-9, rel=1e-2)
+
+
+def test_release_without_kick_or_window_fails():
+    with pytest.raises(MeasureError, match="does not move"):
+        precharge_release(GRID, np.full_like(GRID, 40e-6), 10e-9, 50e-9)
+    leg = released_leg(before=1.02, delay=0.9e-9, kick=0.94, kick_time=0.25e-9, settle_time=5e-9)
+    with pytest.raises(MeasureError, match="window ends after"):
+        precharge_release(GRID, leg, 10e-9, 17e-9)
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        precharge_release(GRID, leg, 10e-9, 70e-9)
+
+
+# ------------------------------------------------------------------------------
+# Parameter package
+# ------------------------------------------------------------------------------
+
+PACKAGE = """package read_path_parameters;
+  parameter real VDD         = 1.8;      // V
+  parameter real LEG_CURRENT = 44.5e-6;  // A
+  localparam real STEP_NS    = 0.002;
+endpackage
+"""
+
+
+@pytest.fixture
+def package(tmp_path, monkeypatch):
+    path = tmp_path / "read_path_parameters.sv"
+    path.write_text(PACKAGE)
+    monkeypatch.setattr("frafuse.model_bench.PARAMETER_PACKAGE", path)
+    return tmp_path / "run"
+
+
+def test_package_takes_every_value(package):
+    text = corner_package({"VDD": 1.62, "LEG_CURRENT": 4.3297e-05}, package).read_text()
+    assert "parameter real VDD         = 1.62;      // V" in text
+    assert "parameter real LEG_CURRENT = 4.3297e-05;  // A" in text
+    assert "localparam real STEP_NS    = 0.002;" in text
+
+
+@pytest.mark.parametrize("parameters, message", [
+    ({"VDD": 1.62}, "no value of LEG_CURRENT"),
+    ({"VDD": 1.62, "LEG_CURRENT": 4e-5, "LEG_CURENT": 4e-5}, "LEG_CURENT not in"),
+])
+def test_package_with_a_missing_or_unknown_value_fails(package, parameters, message):
+    with pytest.raises(SimulationError, match=message):
+        corner_package(parameters, package)
 
 
 # A divider whose deck echoes its midpoint, and then one more line

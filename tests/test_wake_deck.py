@@ -32,18 +32,18 @@ def test_flop_states_set_and_clear():
     found = levels(wake_deck.flop_states(CASES / "sequencer_flops.spice"))
     assert len(found) == 4 * len(wake_deck.UNFAVOURABLE)
 
-    # ready (x44) held set, mirror_en (x36) held clear
-    assert found["xmacro.xsequencer.x44.a_1283_21#"] == "0"
-    assert found["xmacro.xsequencer.x44.a_1108_47#"] == "vdd"
-    assert found["xmacro.xsequencer.x36.a_1283_21#"] == "vdd"
-    assert found["xmacro.xsequencer.x36.a_1108_47#"] == "0"
+    # ready (x49) held set, started (x47) held clear
+    assert found["xmacro.xsequencer.x49.a_1283_21#"] == "0"
+    assert found["xmacro.xsequencer.x49.a_1108_47#"] == "vdd"
+    assert found["xmacro.xsequencer.x47.a_1283_21#"] == "vdd"
+    assert found["xmacro.xsequencer.x47.a_1108_47#"] == "0"
 
 
 def test_flop_states_missing_flop_fails(tmp_path):
     lines = (CASES / "sequencer_flops.spice").read_text().split("\n")
     short = tmp_path / "short.spice"
-    short.write_text("\n".join(line for line in lines if not line.startswith("X44 ")))
-    with pytest.raises(ValueError, match="20 of the 21"):
+    short.write_text("\n".join(line for line in lines if not line.startswith("X49 ")))
+    with pytest.raises(ValueError, match="22 of the 23"):
         wake_deck.flop_states(short)
 
 
@@ -70,3 +70,21 @@ def test_read_deck_measures_power_down_after_the_read():
     text = wake_deck.deck("read")
     assert text.index('echo "bit_errors') < text.index("alterparam release_time = 1u") < text.index("pd_current_na =")
     assert ".ic " not in text
+
+
+def test_open_deck_expects_every_bit_blown():
+    text = wake_deck.deck("open")
+    assert text.count(f" 0 {wake_deck.OPEN_FUSE}\n") == 64
+    assert "pattern_used eq" not in text
+    assert "mirror_start_ns" in text
+
+
+def test_phase_deck_prints_the_release_phase():
+    text = wake_deck.deck("phase")
+    assert "save " in text and " v(clk)" in text.split("save ", 1)[1].split("\n", 1)[0]
+    assert 'echo "release_phase_ns' in text
+
+
+def test_ready_counts_after_the_last_load():
+    text = wake_deck.deck("read")
+    assert "(t_ready gt t_load3_rise) and (ready_end gt half) and (load3_end lt half)" in text

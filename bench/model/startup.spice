@@ -1,16 +1,14 @@
 * ==============================================================================
-* startup.spice: leg current from mirror enable, and the row edges
+* startup.spice: leg current through the precharge, and the row edges
 * ==============================================================================
 * Included after the corner's header and cells. The sequence runs as in the
-* column bench up to row 1's select, with the rails up 85 ns before enable.
+* column bench up to row 1's select, with the rails up 85 ns before enable, and
+* the run ends where the sequence disables the mirror.
 
 .param t_enable = 100n
 .param period   = 20n
 .param edge     = 0.2n
-.csparam t_enable  = {t_enable}
-.csparam t_row     = {t_enable + period}
-.csparam t_final   = {t_enable + 9*period}
-.csparam stop_time = {t_enable + 10*period}
+.csparam stop_time = {t_enable + 9*period}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias sink
@@ -115,7 +113,7 @@ Rload_ref15 load_ref15 0 {ref_resistance}
 
 .control
 set num_threads=1
-save v(mirror_en) v(row0) i(vprobe) v(row0_in)
+save v(mirror_en) v(precharge_in) v(row0) i(vprobe) v(row0_in)
 tran 0.02n $&stop_time
-wrdata startup.txt v(mirror_en) v(row0) i(vprobe) v(row0_in)
+wrdata startup.txt v(mirror_en) v(precharge_in) v(row0) i(vprobe) v(row0_in)
 .endc

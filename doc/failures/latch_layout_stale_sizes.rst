@@ -17,8 +17,14 @@ configurations of the drawn blocks (XMtail, XMinvert_cn and XMinvert_sn).
 Fix
 ---
 
-The table holds the schematic's widths. The layout script then placed the
-wider devices without other change, and DRC and LVS passed.
+The table was first brought to the schematic's widths, and DRC and LVS
+passed. The table has since gone: the layout script reads every device's
+width and length from the netlists (layout/schematic.py) and keeps only its
+finger counts, and it stops on a device that the netlist and the drawing do
+not share. The drawn cells came out unchanged (KLayout's LayoutDiff found no
+difference in either cell), and DRC and LVS pass in both configurations
+(``signoff run signoff/sense_latch.toml --only drc,lvs`` and the same for
+sense_column).
 
 Run
 ---

@@ -39,17 +39,20 @@ intact row then let go of the bitline up to 0.2 ns too early against the new
 row, and the skewed corners are where the row driver's rising and falling
 edges differ most (0.98 ns and 0.25 ns ramps at sf).
 
-At tt the model as built settles in 1.241 ns against the transistor column's
-1.260 ns (1.5%). At ff and fs it agrees within 4.0% and 4.4%. At ss and sf,
-the two cold corners at 1.62 V, it settles in 0.59 and 0.57 ns against 1.39
+At tt the model as built settled in 1.241 ns against the transistor column's
+1.260 ns (1.5%). At ff and fs it agreed within 4.0% and 4.4%. At ss and sf,
+the two cold corners at 1.62 V, it settled in 0.59 and 0.57 ns against 1.39
 and 1.64 ns. There the transistor column's slowest row is row 0, whose select
 coincides with the end of the precharge, and the leg current's kick at the
 precharge's release moves both sense nodes for over a nanosecond. The model's
-leg current is a first-order rise with the mirror's time constant and has no
-precharge, so it does not show that row. The blown rows agree within 41% and
-28% there. The locked agreement row holds at tt only, and the other corners
-are printed by ``signoff sim signoff/frafuse.toml model --corner
-ss,ff,sf,fs``. Modelling the precharge was not attempted.
+leg current was then a first-order rise with the mirror's time constant, with
+no precharge, so it did not show that row. The blown rows agreed within 41% and
+28% there.
+
+The model's leg current now rises to its precharge level in the precharge
+cycle and is kicked and recovers at the release as in the start-up block deck
+(see the design-failure note on the model's precharge release). The model then
+agrees within 1.5% at tt, 4.1% at ff, 4.3% at fs, 6.5% at sf and 7.0% at ss.
 
 Run
 ---
@@ -59,3 +62,5 @@ extracted column. The switch forms were first compared in Python against the
 transistor run's own row waveforms. The figures of the model as built are
 from ``signoff sim signoff/frafuse.toml model --corner tt`` and ``--corner
 ss,ff,sf,fs`` on commit 9bb3b2e, and each row's settling from the same runs' waveforms.
+The figures with the precharge come from the same command at each corner on
+the work tree of commit ecca64a with the sequencer of one synchroniser flop.

@@ -4,6 +4,27 @@
 
 include = "limits.toml"
 
+[[bench]]
+name = "column"
+deck = "column.sp"
+
+[[bench]]
+name = "latch_offset"
+deck = "latch_offset.sp"
+
+[[bench]]
+name = "header"
+deck = "header.sp"
+
+[[bench]]
+name    = "model"
+command = "python3 -m frafuse.model_bench"
+cell    = ["sense_column"]
+
+[[bench]]
+name    = "sequencer_bench"
+command = "bench/sequencer_bench.sh"
+
 [[spec]]
 name   = "reset_hold"
 about  = "Power-down release to reset release"

@@ -107,7 +107,7 @@ The macro's pins are listed below. Every output comes from the gated domain and 
 | pd | input | power-down, high turns the macro off. It must be held high until vdd has reached 1.62 V, and the first read starts from its release |
 | clk | input | 50 MHz, 200 ps edges, may run in power-down |
 | ibias | input | 50 uA drawn out of the pin by the host's sink, which is off in power-down. The sink must be settled within 50 ns after pd falls. The pin sits at 0.25 V or more |
-| fuse[63:0] | analog | fuse of row r, column c at index 16r+c, between the pin and vss (300 ohm intact, 5 kohm or more blown) |
+| fuse[63:0] | analog | fuse of row r, column c at index 16r+c, between the pin and vss (300 ohm intact, 5 kohm or more blown, open included). A fuse over about 20 kohm takes its leg out of saturation, and the macro still reads it and starts within 40 ns |
 | data[15:0] | output | column results of the row being loaded |
 | load[3:0] | output | one-hot load strobe of row r for the host's transparent shadow latches |
 | ready | output | high once all four rows are loaded, low in power-down |
