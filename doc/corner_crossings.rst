@@ -17,12 +17,12 @@ res high is the locked ss corner itself.
 
 ``make crossings`` (frafuse/crossings.py, make center's kept simulators) ran
 the header, column_dc and column benches at the five conditions below, on the
-schematic netlists and the sizes of commit 207e851. It
+schematic netlists and the sizes of commit 0e77e5b. It
 simulates the schematic of the column and the latch, because it takes its
 cells from netlist/ and not from signoff's extraction. The latch was run with
 its 30 fixed-seed mismatch samples at ff, 1.62 V, 85 C, extracted, with
 ``signoff sim signoff/frafuse.toml latch_offset latch_timing --corner ff
---at vdd=1.62 --samples 30`` on the same commit.
+--at vdd=1.62 --samples 30`` on commit 207e851, whose latch is the same.
 
 2 Results
 ---------
@@ -34,16 +34,16 @@ high at 1.98 V.
 ======================  ==========  ============================================
 Condition               Bench       Figures
 ======================  ==========  ============================================
-ff, 1.62 V, 85 C        header      drop 22.1 mV, off 1.62 nA, rail 4.3 ns,
-                                    reset 62.9 ns, pulse ok
-ss, res low, -20 C      header      drop 25.5 mV, off 0.04 nA, rail 7.3 ns,
-                                    reset 59.6 ns, pulse ok
-ss, res low, 85 C       header      drop 24.8 mV, off 0.19 nA, rail 7.1 ns,
-                                    reset 61.9 ns, pulse ok
+ff, 1.62 V, 85 C        header      drop 22.1 mV, off 1.64 nA, rail 4.3 ns,
+                                    reset 54.8 ns, pulse ok
+ss, res low, -20 C      header      drop 25.5 mV, off 0.04 nA, rail 7.2 ns,
+                                    reset 54.3 ns, pulse ok
+ss, res low, 85 C       header      drop 24.8 mV, off 0.19 nA, rail 7.0 ns,
+                                    reset 52.5 ns, pulse ok
 ff, res high, -20 C     header      drop 17.6 mV, off 0.14 nA, rail 2.9 ns,
-                                    reset 76.5 ns, pulse ok
-ff, res high, 85 C      header      drop 17.5 mV, off 2.24 nA, rail 3.1 ns,
-                                    reset 81.5 ns, pulse ok
+                                    reset 69.3 ns, pulse ok
+ff, res high, 85 C      header      drop 17.5 mV, off 2.28 nA, rail 3.1 ns,
+                                    reset 71.9 ns, pulse ok
 ff, 1.62 V, 85 C        column_dc   flatness 0.29%, ibias pin 0.575 V
 ss, res low, -20 C      column_dc   flatness 0.25%, ibias pin 0.384 V
 ss, res low, 85 C       column_dc   flatness 0.26%, ibias pin 0.537 V
@@ -64,8 +64,11 @@ ff, 1.62 V, 85 C        latch       sigma 4.80 mV over 30 samples, flip points
                                     decision at most 0.96 ns
 ======================  ==========  ============================================
 
-The shortest reset hold is 59.6 ns (ss with res low, cold), 9.6 ns over the
-50 ns that the host's bias deadline needs. The smallest differential is
+The reset hold runs from 52.5 ns (ss with res low, hot), 2.5 ns over the
+50 ns that the host's bias deadline needs, to 71.9 ns (ff with res high, hot).
+With the worst clock phase and the nine cycles to ready, the longest of them
+would put ready about 275 ns after release, but no wake run was made at these
+conditions. The smallest differential is
 71.7 mV at the same condition, against 78.9 mV at the worst locked corner.
 
 3 Not run

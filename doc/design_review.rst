@@ -283,3 +283,121 @@ sense column and sense latch.
        so. The routed netlist passes the sequencer testbench on the kit's
        functional cell models (project rows sequencer_final_netlist and
        sequencer_final_unknowns of the sequencer_flow bench).
+
+3 Review of the drawn core, the model and the flow
+--------------------------------------------------
+
+The landing of the drawn core, the model, the flow and the datasheet was
+reviewed from a clean-clone CI run, the waveforms of the column at every
+corner and of the wake-up at ss and ff, twelve further wake cases, and by
+reading the datasheet writer, the model and the layout (R25 to R29). The plan
+of the shorter wake-up was reviewed by reading and hand calculation (R30).
+Unless another run is named, figures come from the clean-clone CI run on
+commit 0e77e5b (2026-12-25), with the sense column and latch extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and what it showed
+   * - R25
+     - The datasheet writer took the worst of signoff's values against each
+       limit, recomputed the sigma of the offset samples and raised an error
+       where its own figures differed from signoff's table, and its tests
+       tested those re-derivations.
+     - serious
+     - The datasheet takes limit, worst, conditions and status from signoff's
+       table as printed, and the per-corner values only for the figures that
+       it lists at each corner. The cross-checks and their tests are gone.
+       The project's own measurements (wake events from the waveform file,
+       the latch's mean offset) keep their tests. The writer went from 1,364
+       to 886 lines.
+     - the datasheet built in CI from the run (make datasheet); the tests of
+       the wake events, the mean offset, and missing or garbled inputs.
+   * - R26
+     - With every fuse open, column 0's reference node landed within 2% only
+       37.8 and 38.5 ns after mirror enable at ss and ff, because sixteen
+       bitlines swinging to vvdd kick the shared bias lines. The datasheet said
+       that no leg leaves saturation.
+     - minor
+     - The range is stated: a fuse over about 20 kohm takes its leg out of
+       saturation, and the macro still reads it and starts within 40 ns. A
+       bitline clamp was not built. The every-fuse-open case is a wake bench
+       with two project rows.
+     - wake_open at ss and ff, rows open_fuses_read and open_fuses_startup:
+       ran; 0 wrong bits at both corners, and the reference node within 2%
+       36.6 ns (ss) and 38.3 ns (ff) after mirror enable.
+   * - R27
+     - The model settled 57% early at ss and 65% at sf, because it had no
+       precharge.
+     - minor
+     - The model's leg current rises to its precharge level, takes a kick
+       when the precharge is released and recovers to its settled value, each
+       step a fit to the leg current of the start-up block deck at the
+       corner. At ss the transistors' row-0 differential peaks only 0.023 mV
+       over the 5 mV band, so the figure there is sensitive to the fit (see
+       the design-failure note on the model's precharge kick).
+     - model_settling_agreement at tt (locked) and the project row
+       model_settling_agreement_corners at every corner: ran; 1.47% at tt,
+       6.96% at ss, 4.10% at ff, 6.51% at sf and 4.31% at fs, against 57% and
+       65% at ss and sf before. model_differential 93.9 mV and model_read 0
+       bits at tt, and mirror_diode_wide still caught at 48.1 mV.
+   * - R28
+     - bench/latch_offset.sp held an absolute kit path, and frafuse/kit.py
+       fell back to one where PDK_ROOT was unset.
+     - minor
+     - The deck takes the kit from signoff's header, and kit.py stops when
+       PDK_ROOT is unset.
+     - latch_offset and latch_offset_ff in CI.
+   * - R29
+     - The latch's layout kept a table of device sizes beside the
+       schematic's, the model's parameter list was written three times, and
+       fuse_cell and ref_leg stood in the cell list of frafuse.toml although
+       only the extracted column simulates them.
+     - minor
+     - The layout script reads every width and length from the netlists and
+       keeps only its finger counts (layout/schematic.py), and stops on a
+       device that the netlist and the drawing do not share. The model's parameters are one package that every module imports, and the model bench compiles a copy with the corner's values, because Icarus's -P does not reach a package's parameters. The two
+       cells left the list.
+     - KLayout's LayoutDiff of both cells before and after: no difference.
+       DRC and LVS of both drawn blocks in CI. The column and column_dc
+       benches at tt printed the same figures with and without the two
+       cells in the list. In CI both drawn
+       blocks had zero DRC errors and an LVS match, and the model bench ran
+       at every corner from the one parameter list.
+   * - R30
+     - Release to ready was the reset hold (59.6 to 81.8 ns), a wait of up
+       to a clock period and twelve cycles, 325.5 ns at ss at the bench's
+       phase, and a single synchroniser flop alone left 301.8 ns at fs at
+       the worst phase.
+     - serious
+     - One synchroniser flop, whose output raises the first cycle's outputs
+       through gates that no other input moves at the same edge. A release
+       in its recovery window can leave it metastable, but nothing samples
+       it for a whole period, so it resolves long before the next edge, and
+       the sequence then starts at that edge or the next, whole. Loads last
+       half a cycle, and ready rises with the fall of load[3], at the start
+       of cycle 9, when the mirror stops. The reference select and the
+       latch enable fall half a cycle later, so data holds while the host's
+       latch shuts. The reset hold's detector is an hvt inverter of 3 um
+       over 1 um on a 58 um resistor, 54.6 to 69.2 ns at the corners and
+       52.5 to 71.9 ns at the crossings. The read energy falls by the one
+       cycle in which the mirror no longer runs.
+     - wake at every corner (wake_time_stretch), wake_phase at ss and fs
+       with the reset released just after a rising edge (rows
+       worst_phase_*), reset_hold at every corner, and the header bench at
+       the five crossings (``make crossings``, outside CI, on commit
+       0e77e5b): ran. Release to ready 245.3 to 265.6 ns over the corners at
+       the bench's phase (305.3 to 325.5 ns before). At the worst phase
+       269.0 ns at ss and 268.2 ns at fs, with the reset released 0.78 and
+       0.87 ns after the edge and 20.4 and 19.9 ns from release to mirror
+       enable, so the edge was missed. 0 wrong bits in every wake case,
+       including the unfavourable states (265.9 ns at ss), the pd pulse and
+       the power-up. Reset hold 54.6 (ff) to 69.2 ns (ss), and 52.5 to
+       71.9 ns at the crossings. Read energy 0.535 nJ at tt against 0.593 nJ.
+       A release 0.46 ns after the edge at ss was still caught by the
+       synchroniser (249.3 ns), hence the row on the wait.

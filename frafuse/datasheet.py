@@ -661,6 +661,9 @@ def wake_section(context):
     rows = [[corner, *(number(run.figure("wake_time", f"{corner} pattern={pattern}")) for pattern in patterns)]
             for corner in run.configuration.corner_names]
     states = ", ".join(f"{number(value, 'ns')} at {where}" for where, value in run.figures("unfavourable_states_ready"))
+    worst = {name: f"{run.entry(name).worst} {run.entry(name).unit}"
+             for name in ("worst_phase_ready_ss", "worst_phase_ready_fs", "worst_phase_wait_ss",
+                          "worst_phase_wait_fs", "open_fuses_startup", "read_energy")}
     return f"""\
 ## 5 Wake-up timing
 
@@ -687,6 +690,22 @@ ready that rises during the rail ramp can't pass.
 
 With the sequencer's flops held in unfavourable states at release, the reset hold clears them, and in the same
 run ready rises after {states} ({run.netlist('unfavourable_states_ready')}).
+
+The longest wake-up comes with rst_n released just after a rising clock edge, which the synchroniser misses, so
+the first cycle waits a whole period. At ss and fs, the corners with the longest reset hold, the wake bench
+releases rst_n so, and ready rises {worst['worst_phase_ready_ss']} and {worst['worst_phase_ready_fs']} after release,
+with rst_n to mirror enable taking {worst['worst_phase_wait_ss']} and {worst['worst_phase_wait_fs']}
+({run.netlist('worst_phase_ready_ss')}). A release inside the synchroniser's recovery window can leave it
+metastable, but nothing samples it for a whole period, so the sequence starts whole at that edge or the next.
+
+With every fuse open (1 Mohm) every leg leaves saturation and the bitlines swing to vvdd, which kicks the shared
+bias lines. Column 0's reference node then lands within 2% at most {worst['open_fuses_startup']} after mirror
+enable at ss and ff, under the 40 ns to the first strobe, and every fuse reads blown
+({run.netlist('open_fuses_startup')}).
+
+A full read takes {worst['read_energy']} at tt (row read_energy). Against the former sequence, with two
+synchroniser cycles and ready at cycle 10, the mirror runs one cycle less, and only that cycle saves energy;
+the synchroniser cycles saved are time in which the mirror was already off.
 """
 
 

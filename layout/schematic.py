@@ -1,10 +1,7 @@
 # ==============================================================================
 # schematic.py: device sizes of the drawn blocks, read from their netlists
 # ==============================================================================
-# The layout scripts draw every device at the width and length that the
-# schematic gives it, so that the drawing has no table of sizes of its own.
 # Names in a size ({pair_width}) come from the .param lines of sizes.spice.
-# Only the number of fingers is the layout's.
 
 import ast
 import operator

@@ -94,24 +94,15 @@ def test_decay_known_answer():
         pytest.approx(7e-9, abs=1e-12), pytest.approx(0.02, rel=1e-6))
 
 
-def test_release_known_answer():
-    leg = released_leg(before=1.02, delay=0.9e-9, kick=0.94, kick_time=0.25e-9, settle_time=5e-9)
-    precharge, delay, kick, kick_time, settle_time = precharge_release(GRID, leg, 10e-9, 50e-9)
-    assert precharge == pytest.approx(1.02, abs=1e-4)
-    assert delay == pytest.approx(0.9e-9, abs=10e-12)
-    assert kick == pytest.approx(0.94, abs=1e-3)
-    assert kick_time == pytest.approx(0.25e-9, abs=20e-12)
-    assert settle_time == pytest.approx(5e-9, rel=1e-2)
-
-
-def test_release_kick_upwards():
-    leg = released_leg(before=0.97, delay=0.5e-9, kick=1.04, kick_time=0.2e-9, settle_time=3e-9)
-    precharge, delay, kick, kick_time, settle_time = precharge_release(GRID, leg, 10e-9, 40e-9)
-    assert precharge == pytest.approx(0.97, abs=1e-4)
-    assert delay == pytest.approx(0.5e-9, abs=10e-12)
-    assert kick == pytest.approx(1.04, abs=1e-3)
-    assert kick_time == pytest.approx(0.2e-9, abs=20e-12)
-    assert settle_time == pytest.approx(3e-9, rel=1e-2)
+@pytest.mark.parametrize("before, delay, kick, kick_time, settle_time, stop", [
+    (1.02, 0.9e-9, 0.94, 0.25e-9, 5e-9, 50e-9),
+    (0.97, 0.5e-9, 1.04, 0.2e-9, 3e-9, 40e-9),
+], ids=["kick_down", "kick_up"])
+def test_release_known_answer(before, delay, kick, kick_time, settle_time, stop):
+    leg = released_leg(before=before, delay=delay, kick=kick, kick_time=kick_time, settle_time=settle_time)
+    assert precharge_release(GRID, leg, 10e-9, stop) == (
+        pytest.approx(before, abs=1e-4), pytest.approx(delay, abs=10e-12), pytest.approx(kick, abs=1e-3),
+        pytest.approx(kick_time, abs=20e-12), pytest.approx(settle_time, rel=1e-2))
 
 
 def test_release_without_kick_or_window_fails():

@@ -74,4 +74,6 @@ Run
 
 ``signoff sim signoff/frafuse.toml model --corner ss`` and ``--corner sf`` for
 each form, on the work tree of commit ecca64a with the sequencer of one
-synchroniser flop, and the plateaus from the same runs' waveforms.
+synchroniser flop, and the plateaus from the same runs' waveforms. The
+clean-clone CI run on commit 0e77e5b printed the figures of the table at every
+corner.

@@ -31,26 +31,26 @@ frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At ever
 
 ## 1 Results
 
-The figures below come from `signoff run` on the three configurations in the clean-clone CI run on commit 9bb3b2e (2026-12-25), in which all three ended SIGNOFF PASS; the clean-clone CI run on commit 7fe333f, which changed how the model's block decks and the datasheet read their files and what the sequencer bench prints, printed the same figures. Each is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense latch with the other blocks and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
+The figures below come from `signoff run` on the three configurations in the clean-clone CI run on commit 0e77e5b (2026-12-25), in which all three ended SIGNOFF PASS. Each is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense latch with the other blocks and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
 
 | Row | Limit | Figure | Netlist | Conditions |
 |---|---|---|---|---|
 | read_typical | 0 bits wrong | 0 | extracted core | tt, checkerboard and complement |
 | read_corners | 0 bits wrong | 0 | extracted core | tt, ss, ff, sf, fs, both patterns |
-| wake_time | at most 1000 ns | 325.5 ns (ss) | extracted core | every corner, both patterns |
-| wake_time_stretch | at most 300 ns | 325.5 ns (ss), missed | extracted core | stretch row, gates nothing |
-| read_energy | at most 1.1 nJ | 0.593 nJ | extracted core | tt |
-| pd_current | at most 200 nA | 2.16 nA | extracted core | ff, 1.98 V, 85 C, clock running |
+| wake_time | at most 1000 ns | 265.6 ns (ss) | extracted core | every corner, both patterns |
+| wake_time_stretch | at most 300 ns | 265.6 ns (ss) | extracted core | every corner, both patterns |
+| read_energy | at most 1.1 nJ | 0.535 nJ | extracted core | tt |
+| pd_current | at most 200 nA | 2.17 nA | extracted core | ff, 1.98 V, 85 C, clock running |
 | sense_differential | at least 50 mV | 83.6 mV (ff) | extracted, and extracted core | every corner |
 | sense_settling | at most 15 ns | 1.31 ns | extracted core | ss at -20 C and 85 C |
 | mirror_startup | at most 40 ns | 26.8 ns (sf) | extracted core | every corner |
 | latch_offset | sigma at most 8 mV | 4.99 mV (extracted), 4.98 mV (extracted core) | extracted, and extracted core | tt, 30 fixed-seed samples |
-| model_settling_agreement | at most 15% | 1.52% (model 1.241 ns, transistors 1.260 ns) | model, its block runs extracted core | tt |
+| model_settling_agreement | at most 15% | 1.47% (model 1.241 ns, transistors 1.259 ns) | model, its block runs extracted core | tt |
 | sequencer_bench_failures | 0 checks | 0 | RTL, and RTL driving the model | Icarus, with a read of both patterns through the model at tt |
 | sequencer_reset_unknowns | 0 outputs | 0 | RTL | Icarus |
 | sequencer_route_violations | 0 violations | 0 | stock flow | routed at the slow and fast corners |
-| sequencer_setup_slack | at least 0 ns | 3.90 ns (slow) | stock flow | slow and fast corners, 5% derate |
-| sequencer_hold_slack | at least 0 ns | 0.158 ns (fast) | stock flow | slow and fast corners, 5% derate |
+| sequencer_setup_slack | at least 0 ns | 3.69 ns | stock flow | slow and fast corners, 5% derate |
+| sequencer_hold_slack | at least 0 ns | 0.197 ns | stock flow | slow and fast corners, 5% derate |
 
 The project's own rows, from the design review, are met in the same run:
 
@@ -65,23 +65,31 @@ The project's own rows, from the design review, are met in the same run:
 | column_mismatch_read | 0 data errors | 0 in 60 samples | extracted core | ff and ss, 30 fixed-seed samples each |
 | wire_mismatch | at most 1 fF | 0.776 fF (bl 17.58, ref 16.81 fF) | extracted | every corner |
 | header_drop | at most 30 mV | 25.5 mV | schematic | ss |
-| header_off_current | at most 180 nA | 2.19 nA | schematic | ff |
-| rail_up | at most 10 ns | 6.80 ns (ss) | schematic | every corner |
-| reset_hold | at least 50 ns | 59.6 ns (sf) | schematic | every corner |
+| header_off_current | at most 180 nA | 2.23 nA | schematic | ff |
+| rail_up | at most 10 ns | 6.73 ns (ss) | schematic | every corner |
+| reset_hold | at least 50 ns | 54.6 ns (ff), at most 69.2 ns (ss) | schematic | every corner |
 | pd_pulse_reset | reset and full hold | met | schematic | every corner |
 | latch_decision | at most 2 ns | 1.49 ns (ss) | extracted core | every corner |
 | pd_pulse_read, power_up_read | 0 bits wrong | 0 | extracted core | tt |
-| ready_during_ramp, load_during_ramp | at most 0.5 V | 3.3 and 3.2 mV (ff) | extracted core | every corner, both patterns |
-| data_during_ramp | at most 0.5 V | 0.307 V (sf) | extracted core | every corner, both patterns |
-| mirror_startup_macro | at most 40 ns | 27.3 ns (ss) | extracted core | every corner, both patterns |
-| unfavourable_states_read, unfavourable_states_ready | 0 bits, at most 1000 ns | 0, 325.9 ns (ss) | extracted core | ss and sf |
+| ready_during_ramp, load_during_ramp | at most 0.5 V | 3.2 and 3.4 mV (ff) | extracted core | every corner, both patterns |
+| data_during_ramp | at most 0.5 V | 0.319 V (ss) | extracted core | every corner, both patterns |
+| mirror_startup_macro | at most 40 ns | 26.6 ns (sf) | extracted core | every corner, both patterns |
+| unfavourable_states_read, unfavourable_states_ready | 0 bits, at most 1000 ns | 0, 265.9 ns (ss) | extracted core | ss and sf |
+| worst_phase_ready_ss, worst_phase_ready_fs | at most 285 ns | 269.0 and 268.2 ns | extracted core | ss and fs, reset released 0.78 and 0.87 ns after a rising clock edge |
+| worst_phase_read_ss, worst_phase_read_fs | 0 bits wrong | 0 | extracted core | the same runs |
+| worst_phase_release_ss, worst_phase_release_fs | at most 1.5 ns | 0.78 and 0.87 ns | extracted core | the same runs |
+| worst_phase_wait_ss, worst_phase_wait_fs | at least 18 ns | 20.4 and 19.9 ns | extracted core | the same runs, reset release to mirror enable |
+| open_fuses_read, open_fuses_startup | 0 bits, at most 40 ns | 0, 38.3 ns (ff) | extracted core | ss and ff, every fuse 1 Mohm |
+| model_settling_agreement_corners | at most 15% | 6.96% (ss) | model, its block runs extracted core | every corner |
 | model_differential | at least 50 mV | 93.9 mV | model, its block runs extracted core | tt |
 | model_read | 0 bits wrong | 0 | model, its block runs extracted core | tt, checkerboard |
 | sequencer_final_netlist, sequencer_final_unknowns | 0 checks, 0 outputs | 0, 0 | routed netlist on the kit's functional cell models | Icarus |
 
-Both drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and both of their configurations end SIGNOFF PASS. The four planted faults are caught in the same run: delay_resistor_short (pd_header) by reset_hold, reference_pads_missing (the column's layout) by wire_mismatch, mirror_diode_wide (mirror_bias, the diode drawn twice as wide, which halves the read current) by the model's model_differential, and strobe_in_select_cycle (the sequencer's RTL) by sequencer_bench_failures. In that run `make all`, `make test` and `make datasheet` took 1335 s on 8 cores, and the whole of .ci/run 22 min 30 s; on 7fe333f they took 1438 s, and the whole of .ci/run 24 min 4 s. doc/datasheet.md and its plots were written by `make datasheet` from the same run's folders.
+Both drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and both of their configurations end SIGNOFF PASS. The four planted faults are caught in the same run: delay_resistor_short (pd_header) by reset_hold, reference_pads_missing (the column's layout) by wire_mismatch, mirror_diode_wide (mirror_bias, the diode drawn twice as wide, which halves the read current) by the model's model_differential (48.1 mV), and strobe_in_select_cycle (the sequencer's RTL) by sequencer_bench_failures. In that run `make all`, `make test` and `make datasheet` took 844 s on 8 cores, and the whole of .ci/run 14 min 9 s.
 
-The model's agreement is locked at tt only. At the other corners, from `signoff sim signoff/frafuse.toml model --corner ss,ff,sf,fs` on commit 9bb3b2e, the model settles within 4.0% of the transistor column at ff and 4.4% at fs, and 57% and 65% early at ss and sf. At those two cold corners the column's slowest row is row 0, whose select comes with the end of the precharge, and the model has no precharge (see the design-failure note on the model's row switch).
+Release to ready is the reset hold, a wait for the next rising clock edge, and nine cycles from mirror enable to ready, which rises with the fall of load[3]. The stretch row is met at the bench's clock phase at every corner (245.3 to 265.6 ns), and at the worst phase, with the reset released just after a rising edge that the one synchroniser flop misses, ready comes 269.0 ns after release at ss and 268.2 ns at fs. Before this sequence the figures were 305.3 to 325.5 ns at the bench's phase. The read energy fell from 0.593 to 0.535 nJ at tt, by about the one cycle in which the mirror no longer runs.
+
+The model's agreement is locked at tt and held by a project row at every corner. It settles within 1.5% of the transistor column at tt, 4.1% at ff, 4.3% at fs, 7.0% at ss and 6.5% at sf, since its leg current takes the precharge's level, its kick at the release and the recovery from the block simulations (see the design-failure note on the model's precharge kick). At ss the transistors' row-0 differential peaks only 0.023 mV over the 5 mV band, so the settling figure there is sensitive to small changes of either side.
 
 The schematic and the extracted core differ as below. The schematic figures come from `signoff sim signoff/frafuse.toml column latch_timing --corner tt,ss,ff,sf,fs --schematic` and from `signoff sim signoff/sense_latch.toml latch_offset --corner C --samples 30`, with and without `--schematic`, on commit 207e851; the extracted ones from the CI run, except the latch's at ff and ss, which come from those latch runs.
 
@@ -109,8 +117,8 @@ The macro's pins are listed below. Every output comes from the gated domain and 
 | ibias | input | 50 uA drawn out of the pin by the host's sink, which is off in power-down. The sink must be settled within 50 ns after pd falls. The pin sits at 0.25 V or more |
 | fuse[63:0] | analog | fuse of row r, column c at index 16r+c, between the pin and vss (300 ohm intact, 5 kohm or more blown, open included). A fuse over about 20 kohm takes its leg out of saturation, and the macro still reads it and starts within 40 ns |
 | data[15:0] | output | column results of the row being loaded |
-| load[3:0] | output | one-hot load strobe of row r for the host's transparent shadow latches |
-| ready | output | high once all four rows are loaded, low in power-down |
+| load[3:0] | output | one-hot load strobe of row r for the host's transparent shadow latches, high for the second half of the row's strobe cycle (10 ns) |
+| ready | output | high once all four rows are loaded, rising as load[3] falls, low in power-down |
 
 ## 3 Use
 
