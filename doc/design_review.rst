@@ -316,8 +316,10 @@ commit 0e77e5b (2026-12-25), with the sense column and latch extracted.
        The project's own measurements (wake events from the waveform file,
        the latch's mean offset) keep their tests. The writer went from 1,364
        to 886 lines.
-     - the datasheet built in CI from the run (make datasheet); the tests of
-       the wake events, the mean offset, and missing or garbled inputs.
+     - the datasheet built in CI from the run (make datasheet) and the tests
+       of the wake events, the mean offset, and missing or garbled inputs:
+       both ran in the CI runs on commits 0e77e5b and fb867f5, and
+       doc/datasheet.md was written from the second.
    * - R26
      - With every fuse open, column 0's reference node landed within 2% only
        37.8 and 38.5 ns after mirror enable at ss and ff, because sixteen
@@ -352,7 +354,8 @@ commit 0e77e5b (2026-12-25), with the sense column and latch extracted.
      - minor
      - The deck takes the kit from signoff's header, and kit.py stops when
        PDK_ROOT is unset.
-     - latch_offset and latch_offset_ff in CI.
+     - latch_offset and latch_offset_ff in CI: ran, sigma 4.98 mV at tt and
+       5.59 mV at ff, as before. A run with PDK_ROOT unset was not made.
    * - R29
      - The latch's layout kept a table of device sizes beside the
        schematic's, the model's parameter list was written three times, and

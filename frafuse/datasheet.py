@@ -23,6 +23,7 @@ import numpy as np
 from . import plots
 from .flow_report import corner_slacks
 from .measure import MeasureError, crossing, crossings, read_waveform
+from .units import read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -87,13 +88,6 @@ def read_pending(path):
                 raise DatasheetError(f"{path} line {number}: a pending row needs a key and its reason")
             entries.append([words[0], words[1].strip()])
     return entries
-
-
-def sizes(path):
-    """The .param lines of sizes.spice whose values are plain numbers."""
-    found = re.findall(r"^\.param\s+(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", read_text(path, "sizes file"),
-                       re.MULTILINE)
-    return {name: float(value) for name, value in found}
 
 
 def flow_slacks(log):
@@ -733,7 +727,10 @@ after release at each corner, as values.csv gives them, are listed below ({run.n
 
 
 def sizing_section(context, sizes_path, record_path):
-    values = sizes(sizes_path)
+    try:
+        values = read_sizes(sizes_path)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"unreadable sizes file {sizes_path}: {error}") from None
     try:
         record = json.loads(read_text(record_path, "sizing record"))
         parameters, centre, planes = record["parameters"], record["centre"], record["planes"]

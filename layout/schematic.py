@@ -3,15 +3,13 @@
 # ==============================================================================
 # Names in a size ({pair_width}) come from the .param lines of sizes.spice.
 
-import ast
-import operator
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from frafuse.units import spice_number  # noqa: E402
+from frafuse.units import evaluate, read_sizes  # noqa: E402
 
 KIT = "sky130_fd_pr__"
 
@@ -25,60 +23,6 @@ IGNORED = ("ad", "as", "pd", "ps")
 # Sizes of the netlists are in micrometres; a scale suffix (w=1u) or a typo
 # that leaves a size outside this span is refused.
 SPAN_UM = (0.01, 1000.0)
-
-# ------------------------------------------------------------------------------
-# Numbers and parameters
-# ------------------------------------------------------------------------------
-
-OPERATORS = {
-    ast.Add: operator.add,
-    ast.Sub: operator.sub,
-    ast.Mult: operator.mul,
-    ast.Div: operator.truediv,
-    ast.Pow: operator.pow,
-    ast.USub: operator.neg,
-    ast.UAdd: operator.pos,
-}
-
-
-def evaluate(text, known):
-    """Arithmetic on numbers and earlier parameters, nothing else."""
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name):
-            if node.id not in known:
-                raise ValueError(f"unknown parameter {node.id!r} in {text!r}")
-            return known[node.id]
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.operand))
-        raise ValueError(f"unsupported expression {text!r}")
-
-    text = text.strip()
-    if text.startswith("{") and text.endswith("}"):
-        try:
-            tree = ast.parse(text[1:-1], mode="eval")
-        except SyntaxError as error:
-            raise ValueError(f"unsupported expression {text!r}") from error
-        return walk(tree)
-    return spice_number(text)
-
-
-def read_sizes(path):
-    """The .param lines of sizes.spice, each evaluated on those before it."""
-    sizes = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(.+?)\s*$", line, re.IGNORECASE)
-        if match:
-            sizes[match.group(1)] = evaluate(match.group(2), sizes)
-    if not sizes:
-        raise ValueError(f"no .param lines in {path}")
-    return sizes
-
 
 # ------------------------------------------------------------------------------
 # Subcircuits

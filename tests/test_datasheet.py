@@ -271,12 +271,6 @@ def test_garbled_waveform_fails(tmp_path):
 # Other inputs
 # ------------------------------------------------------------------------------
 
-def test_sizes_reads_plain_parameters(tmp_path):
-    path = tmp_path / "sizes.spice"
-    path.write_text(".param read_current   = 4.35199e-05\n.param leg_width = {24*read_current/50e-6}\n")
-    assert datasheet.sizes(path) == {"read_current": pytest.approx(4.35199e-05)}
-
-
 README = """# block
 
 A block.

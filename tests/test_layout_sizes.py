@@ -60,7 +60,6 @@ def test_known_latch():
 def test_layout_parts_cover_the_netlists():
     """Every device of the drawn blocks is in one part of their layout, and
     the column's parts agree with what its drawing assumes."""
-    pytest.importorskip("klayout.db")
     import column
     import latch
     netlist = schematic.Netlist(ROOT / "netlist")
@@ -112,9 +111,3 @@ def test_garbled_size(tmp_path, garbled, message):
     cell = CELL.replace("w=4 l=150m", f"{garbled} l=150m")
     with pytest.raises(ValueError, match=message):
         folder(tmp_path, cell).subckt("cell")
-
-
-def test_garbled_sizes_file(tmp_path):
-    (tmp_path / "sizes.spice").write_text(".param width = 4.5.5\n")
-    with pytest.raises(ValueError, match="not a SPICE number"):
-        schematic.read_sizes(tmp_path / "sizes.spice")

@@ -4,7 +4,7 @@
 
 import pytest
 
-from frafuse.units import spice_number
+from frafuse.units import read_sizes, spice_number
 
 
 @pytest.mark.parametrize("text, expected", [
@@ -19,3 +19,22 @@ def test_scales(text, expected):
 def test_garbled_fails(text):
     with pytest.raises(ValueError, match="not a SPICE number"):
         spice_number(text)
+
+
+def test_sizes_evaluate_in_order(tmp_path):
+    path = tmp_path / "sizes.spice"
+    path.write_text(".param read_current = 4.35199e-05\n.param leg_width = {24*read_current/50e-6}\n")
+    assert read_sizes(path) == {"read_current": pytest.approx(4.35199e-05), "leg_width": pytest.approx(20.889552)}
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param width = 4.5.5\n", "not a SPICE number"),
+    (".param width = {height*2}\n", "unknown parameter 'height'"),
+    (".param width = {__import__('os')}\n", "unsupported expression"),
+    ("* no parameters\n", "no .param lines"),
+])
+def test_garbled_sizes_fail(tmp_path, text, message):
+    path = tmp_path / "sizes.spice"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_sizes(path)

@@ -40,6 +40,8 @@ Run
 ---
 
 ``signoff sim signoff/frafuse.toml header --corner tt,ss,ff,sf,fs`` for each
-form, the stage times from the same decks with two more measures, and the
+form, on the work tree that became commit 0e77e5b, the stage times from the same decks with two more measures, and the
 crossings from frafuse/crossings.py's header runs alone. The DC trip points
-come from an inverter swept on its own at each corner.
+come from an inverter swept on its own at each corner, a deck outside the
+project. The single stage as built gave the same holds in the clean-clone CI
+run on commit 0e77e5b.

@@ -33,4 +33,5 @@ Run
 ``signoff sim signoff/frafuse.toml wake_phase --corner ss --at pattern=0 --at
 release_time=T`` with T = 36.3, 36.5 and 36.6 ns (phase 0.46, 0.70 and
 0.78 ns; ready 249.3, 269.1 and 269.0 ns), and at fs with T = 36.9 and
-37.2 ns (phase 0.58 and 0.87 ns; ready 268.5 and 268.2 ns).
+37.2 ns (phase 0.58 and 0.87 ns; ready 268.5 and 268.2 ns), on the work tree
+that became commit 0e77e5b.

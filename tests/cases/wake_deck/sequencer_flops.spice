@@ -1,4 +1,5 @@
-* Flops of the synthesised sequencer, a test input of the states case.
+* Flop lines of build/sequencer/sequencer.spice as make sequencer wrote it on
+* commit 0e77e5b, a test input of the states case.
 
 .subckt sequencer clk rst_n mirror_en precharge park ref_sel row0 row1 row2 row3 strobe load0 load1
 + load2 load3 ready vvdd vss

@@ -102,7 +102,7 @@ The schematic and the extracted core differ as below. The schematic figures come
 | latch mean offset, tt, ff, ss | 12.8, 19.7, 3.7 mV | 11.9, 18.6, 3.1 mV |
 | latch_decision, ss | 1.15 ns | 1.49 ns |
 
-The read current rises 2.7% in the drawn legs, whose fingers lie in another model bin than the schematic's single device (see the design-failure note on narrow leg fingers), and the drawn latch decides about 30% more slowly because of its wiring. The wake benches were not run on the schematic netlists for this table. Every part of the specification is built, and signoff/pending holds only the listed test miss of the centering tests.
+The read current rises 2.7% in the drawn legs, whose fingers lie in another model bin than the schematic's single device (see the design-failure note on narrow leg fingers), and the drawn latch decides about 30% more slowly because of its wiring. The wake benches were not run on the schematic netlists for this table. Every part of the specification is built. signoff/pending holds the listed test miss of the centering tests and the three drawn configurations whose locked limits are copied but not built yet (mirror_bias, pd_header and frafuse_macro), each with the figure that the schematic or the drawn core gives for its row.
 
 ## 2 Ports
 
