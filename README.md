@@ -85,7 +85,7 @@ The project's own rows, from the design review, are met in the same run:
 | model_read | 0 bits wrong | 0 | model, its block runs extracted core | tt, checkerboard |
 | sequencer_final_netlist, sequencer_final_unknowns | 0 checks, 0 outputs | 0, 0 | routed netlist on the kit's functional cell models | Icarus |
 
-Both drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and both of their configurations end SIGNOFF PASS. The four planted faults are caught in the same run: delay_resistor_short (pd_header) by reset_hold, reference_pads_missing (the column's layout) by wire_mismatch, mirror_diode_wide (mirror_bias, the diode drawn twice as wide, which halves the read current) by the model's model_differential (48.1 mV), and strobe_in_select_cycle (the sequencer's RTL) by sequencer_bench_failures. In that run `make all`, `make test` and `make datasheet` took 844 s on 8 cores, and the whole of .ci/run 14 min 9 s. The clean-clone CI run on commit fb867f5, which changed only the docs and the datasheet's text, printed the same figures in 869 s (.ci/run 14 min 32 s), and doc/datasheet.md and its plots were written by `make datasheet` from that run's folders.
+Both drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and both of their configurations end SIGNOFF PASS. The four planted faults are caught in the same run: delay_resistor_short (pd_header) by reset_hold, reference_pads_missing (the column's layout) by wire_mismatch, mirror_diode_wide (mirror_bias, the diode drawn twice as wide, which halves the read current) by the model's model_differential (48.1 mV), and strobe_in_select_cycle (the sequencer's RTL) by sequencer_bench_failures. In that run `make all`, `make test` and `make datasheet` took 844 s on 8 cores, and the whole of .ci/run 14 min 9 s. The clean-clone CI runs on commit fb867f5, which changed only the docs and the datasheet's text, and on commit dd3bf44, which changed how the layout and the datasheet read sizes.spice and added the pending rows below, printed the same figures in 869 s and 880 s (.ci/run 14 min 32 s and 14 min 43 s), and doc/datasheet.md and its plots were written by `make datasheet` from the folders of the run on dd3bf44.
 
 Release to ready is the reset hold, a wait for the next rising clock edge, and nine cycles from mirror enable to ready, which rises with the fall of load[3]. The stretch row is met at the bench's clock phase at every corner (245.3 to 265.6 ns), and at the worst phase, with the reset released just after a rising edge that the one synchroniser flop misses, ready comes 269.0 ns after release at ss and 268.2 ns at fs. Before this sequence the figures were 305.3 to 325.5 ns at the bench's phase. The read energy fell from 0.593 to 0.535 nJ at tt, by about the one cycle in which the mirror no longer runs.
 
