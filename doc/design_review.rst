@@ -315,7 +315,7 @@ commit 0e77e5b (2026-12-25), with the sense column and latch extracted.
        it lists at each corner. The cross-checks and their tests are gone.
        The project's own measurements (wake events from the waveform file,
        the latch's mean offset) keep their tests. The writer went from 1,364
-       to 886 lines.
+       to 909 lines at commit dd3bf44.
      - the datasheet built in CI from the run (make datasheet) and the tests
        of the wake events, the mean offset, and missing or garbled inputs:
        both ran in the CI runs on commits 0e77e5b and fb867f5, and
