@@ -9,7 +9,8 @@ CORNER  ?= tt
 PATTERN ?= 0
 START   ?= 0.5 0.55 0.2857 0.5556
 
-SEQUENCER_PORTS := clk rst_n mirror_en precharge park ref_sel row0 row1 row2 row3 strobe load0 load1 load2 load3 ready vvdd vss
+SEQUENCER_PORTS := clk rst_n margin0 margin1 mirror_en precharge park latch_en ref_sel ref_sel_low ref_sel_high \
+                   row0 row1 row2 row3 strobe load0 load1 load2 load3 ready vvdd vss
 
 .PHONY: all sequencer decks sizes layout pictures wake column model flow datasheet crossings center test clean
 

@@ -53,6 +53,8 @@ Vpark       park_in      0 PWL(0 0 {t_enable} 0 {t_enable+edge} {vdd}
 + {t_enable+period} {vdd} {t_enable+period+edge} 0)
 Vref_sel    ref_sel_in   0 PWL(0 0 {t_enable} 0 {t_enable+edge} {vdd}
 + {t_enable+9.5*period} {vdd} {t_enable+9.5*period+edge} 0)
+Vlow        low_in       0 0
+Vhigh       high_in      0 0
 Vrow0       row0_in      0 PWL(0 0 {t_enable+period} 0 {t_enable+period+edge} {vdd}
 + {t_enable+3*period} {vdd} {t_enable+3*period+edge} 0)
 Vrow1       row1_in      0 PWL(0 0 {t_enable+3*period} 0 {t_enable+3*period+edge} {vdd}
@@ -70,7 +72,10 @@ Vstrobe     strobe_in    0 PWL(0 0
 Xbuffer_mirror_en mirror_en_in 0 0 bench bench mirror_en sky130_fd_sc_hd__buf_4
 Xbuffer_precharge precharge_in 0 0 bench bench precharge sky130_fd_sc_hd__buf_4
 Xbuffer_park      park_in      0 0 bench bench park      sky130_fd_sc_hd__buf_4
+Xbuffer_latch_en  ref_sel_in   0 0 bench bench latch_en  sky130_fd_sc_hd__buf_4
 Xbuffer_ref_sel   ref_sel_in   0 0 bench bench ref_sel   sky130_fd_sc_hd__buf_4
+Xbuffer_low       low_in       0 0 bench bench ref_sel_low  sky130_fd_sc_hd__buf_4
+Xbuffer_high      high_in      0 0 bench bench ref_sel_high sky130_fd_sc_hd__buf_4
 Xbuffer_row0      row0_in      0 0 bench bench row0      sky130_fd_sc_hd__buf_4
 Xbuffer_row1      row1_in      0 0 bench bench row1      sky130_fd_sc_hd__buf_4
 Xbuffer_row2      row2_in      0 0 bench bench row2      sky130_fd_sc_hd__buf_4
@@ -83,6 +88,9 @@ Crow1_others    row1    0 {15*(1.8f*select_width+2f)}
 Crow2_others    row2    0 {15*(1.8f*select_width+2f)}
 Crow3_others    row3    0 {15*(1.8f*select_width+2f)}
 Cref_sel_others ref_sel 0 {15*(1.8f*select_width+2f)}
+Clow_others     ref_sel_low  0 {15*(1.8f*select_width+2f)}
+Chigh_others    ref_sel_high 0 {15*(1.8f*select_width+2f)}
+Cenable_others  latch_en 0 {15*7f}
 Cstrobe_others  strobe  0 {15*7f}
 Cpark_wire      park    0 {15*2f}
 
@@ -95,7 +103,7 @@ Xmirror vvdd 0 ibias mirror_en precharge vbp vbc mirror_bias
 Cvbp_wire vbp 0 40f
 Cvbc_wire vbc 0 40f
 
-Xcolumn vvdd 0 vbp vbc park ref_sel row0 row1 row2 row3 strobe
+Xcolumn vvdd 0 vbp vbc park latch_en ref_sel ref_sel_low ref_sel_high row0 row1 row2 row3 strobe
 + fuse0 fuse1 fuse2 fuse3 data sense_column
 
 Rfuse0 fuse0 0 300

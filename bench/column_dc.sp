@@ -58,7 +58,7 @@ Cvbp_wire vbp 0 40f
 Cvbc_wire vbc 0 40f
 
 * row 0 held on, so the column's own fuse leg conducts as in a read
-Xcolumn vvdd 0 vbp vbc 0 ref_sel vvdd 0 0 0 0
+Xcolumn vvdd 0 vbp vbc 0 ref_sel ref_sel 0 0 vvdd 0 0 0 0
 + fuse0 fuse1 fuse2 fuse3 data sense_column
 Rfuse0 fuse0 0 300
 Rfuse1 fuse1 0 5k

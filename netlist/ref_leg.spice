@@ -1,13 +1,13 @@
 * ==============================================================================
-* ref_leg.spice: replica select and poly reference resistor
+* ref_leg.spice: three reference branches on the reference node
 * ==============================================================================
 
 .include sizes.spice
 
-.subckt ref_leg ref ref_sel vss
+.subckt ref_leg ref ref_sel ref_sel_low ref_sel_high vss
 
 * ------------------------------------------------------------------------------
-* Replica select and reference
+* Normal branch
 * ------------------------------------------------------------------------------
 
 XMselect ref ref_sel ref_bottom vss sky130_fd_pr__nfet_01v8 w={select_width} l=0.15
@@ -15,16 +15,27 @@ XMselect ref ref_sel ref_bottom vss sky130_fd_pr__nfet_01v8 w={select_width} l=0
 XRreference ref_bottom vss vss sky130_fd_pr__res_high_po w=0.69 l={ref_length}
 
 * ------------------------------------------------------------------------------
-* Dummy selects
+* Margin branches
 * ------------------------------------------------------------------------------
-* Three off devices give the reference node the drain load of the three
-* unselected fuse cells on the bitline, so kickback lands alike on both inputs.
+* Each is a replica select on a res_high_po of its own, so the trip follows the
+* branch's resistance at every corner. They take the places of two of the
+* dummy selects.
 
-XMdummy1 ref vss vss vss sky130_fd_pr__nfet_01v8 w={select_width} l=0.15
+XMselect_low ref ref_sel_low low_bottom vss sky130_fd_pr__nfet_01v8 w={select_width} l=0.15
 + ad={0.29*select_width} as={0.29*select_width} pd={2*select_width+0.58} ps={2*select_width+0.58}
-XMdummy2 ref vss vss vss sky130_fd_pr__nfet_01v8 w={select_width} l=0.15
+XRlow low_bottom vss vss sky130_fd_pr__res_high_po w=0.69 l={ref_low_length}
+
+XMselect_high ref ref_sel_high high_bottom vss sky130_fd_pr__nfet_01v8 w={select_width} l=0.15
 + ad={0.29*select_width} as={0.29*select_width} pd={2*select_width+0.58} ps={2*select_width+0.58}
-XMdummy3 ref vss vss vss sky130_fd_pr__nfet_01v8 w={select_width} l=0.15
+XRhigh high_bottom vss vss sky130_fd_pr__res_high_po w=0.69 l={ref_high_length}
+
+* ------------------------------------------------------------------------------
+* Dummy select
+* ------------------------------------------------------------------------------
+* With it the reference node carries four select drains, as the bitline does,
+* so kickback lands alike on both inputs.
+
+XMdummy ref vss vss vss sky130_fd_pr__nfet_01v8 w={select_width} l=0.15
 + ad={0.29*select_width} as={0.29*select_width} pd={2*select_width+0.58} ps={2*select_width+0.58}
 
 .ends ref_leg

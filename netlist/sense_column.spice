@@ -7,8 +7,8 @@
 .include ref_leg.spice
 .include sense_latch.spice
 
-.subckt sense_column vvdd vss vbp vbc park ref_sel row0 row1 row2 row3 strobe
-+ fuse0 fuse1 fuse2 fuse3 data
+.subckt sense_column vvdd vss vbp vbc park latch_en ref_sel ref_sel_low ref_sel_high
++ row0 row1 row2 row3 strobe fuse0 fuse1 fuse2 fuse3 data
 
 * ------------------------------------------------------------------------------
 * Legs, cells and reference
@@ -21,12 +21,12 @@ Xcell1 bl row1 fuse1 vss fuse_cell
 Xcell2 bl row2 fuse2 vss fuse_cell
 Xcell3 bl row3 fuse3 vss fuse_cell
 
-Xreference ref ref_sel vss ref_leg
+Xreference ref ref_sel ref_sel_low ref_sel_high vss ref_leg
 
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
 
-Xlatch vvdd vss bl ref strobe ref_sel data sense_latch
+Xlatch vvdd vss bl ref strobe latch_en data sense_latch
 
 .ends sense_column

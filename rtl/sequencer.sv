@@ -5,10 +5,14 @@
 module sequencer (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic [1:0] margin,
   output logic       mirror_en,
   output logic       precharge,
   output logic       park,
+  output logic       latch_en,
   output logic       ref_sel,
+  output logic       ref_sel_low,
+  output logic       ref_sel_high,
   output logic [3:0] row,
   output logic       strobe,
   output logic [3:0] load,
@@ -97,17 +101,41 @@ module sequencer (
     else        load_shut <= load_open;
 
   // ----------------------------------------------------------------------------
+  // Read mode
+  // ----------------------------------------------------------------------------
+  // The mode flops have no reset. They follow margin at every rising edge
+  // while mirror_en is low and hold from the edge that raises it, so a reset
+  // released inside their recovery window can't leave a margin read running
+  // against the normal reference. A change during a read waits for the next
+  // wake-up.
+
+  logic [1:0] mode;
+
+  always_ff @(posedge clk)
+    if (!mirror_en) mode <= margin;
+
+  wire intact_margin = mode == 2'b01;
+  wire blown_margin  = mode == 2'b10;
+
+  // ----------------------------------------------------------------------------
   // Outputs
   // ----------------------------------------------------------------------------
   // Each output is a flop, or the AND of two flops that never move at the
   // same clock edge, so none glitches in the read. The first-cycle outputs
-  // rise with armed. The reference select and the latch enable outlast the
+  // rise with armed. The reference selects and the latch enable outlast the
   // last load by half a cycle, so data[c] holds while the host's latch shuts.
+  // mode may move at the edge that raises armed, so a select can glitch at
+  // the start of cycle 0, two cycles before the first strobe.
+
+  wire reading = armed && !deselected;
 
   assign mirror_en = armed && !finished;
   assign precharge = armed && !started;
   assign park      = armed && !started_park;
-  assign ref_sel   = armed && !deselected;
+  assign latch_en     = reading;
+  assign ref_sel      = reading && !intact_margin && !blown_margin;
+  assign ref_sel_low  = reading && intact_margin;
+  assign ref_sel_high = reading && blown_margin;
   assign strobe    = strobe_rise && !strobe_fall;
   assign load      = load_open & ~load_shut;
   assign ready     = finished;

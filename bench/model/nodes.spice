@@ -26,7 +26,7 @@ Vrow1 row1 0 {vdd}
 * ------------------------------------------------------------------------------
 
 Xmirror vvdd 0 ibias on off vbp vbc mirror_bias
-Xcolumn vvdd 0 vbp vbc park on off row1 off off off fuse0 fuse1 fuse2 fuse3 data
+Xcolumn vvdd 0 vbp vbc park on on off off off row1 off off off fuse0 fuse1 fuse2 fuse3 data
 + sense_column
 Rfuse0 fuse0 0 300
 Rfuse1 fuse1 0 5k

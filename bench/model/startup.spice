@@ -56,7 +56,7 @@ Xmirror vvdd 0 ibias mirror_en precharge vbp vbc mirror_bias
 Cvbp_wire vbp 0 40f
 Cvbc_wire vbc 0 40f
 
-Xcolumn vvdd 0 vbp vbc park bench row0 row1 0 0 0 fuse0 fuse1 fuse2 fuse3 data
+Xcolumn vvdd 0 vbp vbc park bench bench 0 0 row0 row1 0 0 0 fuse0 fuse1 fuse2 fuse3 data
 + sense_column
 Rfuse0 fuse0 0 300
 Rfuse1 fuse1 0 5k
