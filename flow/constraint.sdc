@@ -41,5 +41,10 @@ set outside [list -clock clk]
 set_input_delay  {*}$outside -max $input_max [get_ports rst_n]
 set_input_delay  {*}$outside -min $input_min [get_ports rst_n]
 
+# The mode flops load margin at every edge before mirror enable, so it is
+# timed as a host output clocked by clk, like rst_n.
+set_input_delay  {*}$outside -max $input_max [get_ports {margin[*]}]
+set_input_delay  {*}$outside -min $input_min [get_ports {margin[*]}]
+
 set_output_delay {*}$outside -max $output_max [all_outputs]
 set_output_delay {*}$outside -min $output_min [all_outputs]

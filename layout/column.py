@@ -4,8 +4,8 @@
 
 import klayout.db as db
 
-from devices import (CONTACT, ENDCAP, IMPLANT, RES_GAP, RES_RPM, RES_WIDTH, SD_LENGTH, THRESHOLD, WELL_OVER,
-                     Mos, gate_bar, gate_pad, label, mos, poly_contact, rect, res_high_po, strap, tap, um,
+from devices import (CONTACT, ENDCAP, IMPLANT, RES_GAP, RES_RPM, RES_WIDTH, SD_LENGTH, SLOT_LENGTH, THRESHOLD,
+                     WELL_OVER, Mos, gate_bar, gate_pad, label, mos, poly_contact, rect, res_high_po, strap, tap, um,
                      via_stack)
 from latch import RAIL_HEIGHT
 from schematic import claim, count_instances
@@ -15,10 +15,9 @@ from schematic import claim, count_instances
 # ------------------------------------------------------------------------------
 # x = 0 is the column's left edge, y = 0 its bottom edge.
 
-CHANNEL      = 1200   # left of the latch, for the vss spine and ref_sel
+CHANNEL      = 700    # left of the latch, for the vss spine
 SPINE        = 300
 SPINE_EDGE   = 350    # spine centre to the column edge
-REF_SEL_X    = 850
 LINE         = 300    # met1 lines across the column
 TRACK        = 260
 TRACK_PITCH  = 560
@@ -39,6 +38,7 @@ WELL_TAP     = 1200   # cascode diffusion to the well's bottom tap
 CLEAR        = 500    # taps kept this far from the resistor's rpm
 RES_SPACE    = 800    # replica diffusion to the resistor's first strip
 HEAD_BELOW   = 1450   # replica rail to the resistor body
+HEAD_MARGIN  = 300    # rail centre to the end of a head it lands on
 STRAP_Y      = 1100   # replica rail to the ref_bottom strap
 
 # ------------------------------------------------------------------------------
@@ -47,8 +47,9 @@ STRAP_Y      = 1100   # replica rail to the ref_bottom strap
 # Widths and lengths come from the netlists of the column's subcircuits
 # (schematic.claim), so that the drawing has no sizes of its own; the finger
 # count of each device is the layout's. A part draws its devices alike, so they
-# must agree in size. The column holds CELLS fuse cells, and the reference leg
-# one dummy select for each cell but the selected one.
+# must agree in size. The column holds CELLS fuse cells. The reference leg
+# holds a replica select for each of its branches and dummy selects for the
+# rest, so the reference node carries as many select drains as the bitline.
 
 CELLS = 4
 INSTANCES = {"leg_source": 1, "fuse_cell": CELLS, "ref_leg": 1, "sense_latch": 1}
@@ -62,10 +63,20 @@ PARTS = {
         "select":  (("XMsel",), 1),
     },
     "ref_leg": {
-        "replica":   (("XMselect",), 1),
-        "dummy":     (tuple(f"XMdummy{k}" for k in range(1, CELLS)), 1),
-        "reference": (("XRreference",), 1),
+        "replica":        (("XMselect", "XMselect_low", "XMselect_high"), 1),
+        "dummy":          (("XMdummy",), 1),
+        "reference":      (("XRreference",), 1),
+        "reference_low":  (("XRlow",), 1),
+        "reference_high": (("XRhigh",), 1),
     },
+}
+
+# Branches of the reference leg: the gate line of each replica select and the
+# part that holds its resistor. LVS checks the pairing against the netlist.
+BRANCHES = {
+    "ref_sel":      "reference",
+    "ref_sel_low":  "reference_low",
+    "ref_sel_high": "reference_high",
 }
 
 
@@ -76,8 +87,8 @@ def column_parts(netlist):
     parts = {}
     for subckt, plan in PARTS.items():
         parts.update(claim(netlist.subckt(subckt), plan))
-    kinds = {"mirror": P, "cascode": LVT, "park": N, "select": N, "replica": N, "dummy": N,
-             "reference": "res_high_po"}
+    kinds = {"mirror": P, "cascode": LVT, "park": N, "select": N, "replica": N, "dummy": N}
+    kinds.update(dict.fromkeys(BRANCHES.values(), "res_high_po"))
     for name, kind in kinds.items():
         if parts[name].kind != kind:
             raise ValueError(f"{name}: the layout draws {kind}, the netlist has {parts[name].kind} "
@@ -96,9 +107,15 @@ def column_parts(netlist):
                              f"but the netlist's differs")
     if select.fingers != 1:
         raise ValueError("the selects are drawn with one finger each")
-    if um(parts["reference"].w) != RES_WIDTH:
-        raise ValueError(f"the reference is drawn as the kit's {RES_WIDTH / 1000:g} um res_high_po, "
-                         f"the netlist has w = {parts['reference'].w:g}")
+    if len(parts["replica"].devices) != len(BRANCHES):
+        raise ValueError(f"the layout draws {len(BRANCHES)} reference branches, "
+                         f"the netlist has {len(parts['replica'].devices)} replica selects")
+    if len(parts["replica"].devices) + len(parts["dummy"].devices) != CELLS:
+        raise ValueError(f"the reference node is drawn with {CELLS} select drains, as the bitline has")
+    for name in BRANCHES.values():
+        if um(parts[name].w) != RES_WIDTH:
+            raise ValueError(f"the {name} is drawn as the kit's {RES_WIDTH / 1000:g} um res_high_po, "
+                             f"the netlist has w = {parts[name].w:g}")
     if len(MIRROR_ROW) - 1 != 2 * legs[0].fingers or len(CASCODE_ROW) != 2 * legs[1].fingers:
         raise ValueError("MIRROR_ROW and CASCODE_ROW hold the finger counts of the legs")
     return parts
@@ -303,11 +320,16 @@ def reference(cell, replica, rail_y, line_y, x, body):
     its top heads. Returns that rail's y and the span that taps must keep
     clear of.
     """
-    heads = res_high_po(cell, x, rail_y + HEAD_BELOW, body, dummies=True)
+    # A body too short for its top heads to reach the next rail is lifted
+    # until they do, so every branch keeps the band of the normal one.
+    bottom = max(rail_y + HEAD_BELOW, line_y + LINE_GAP + HEAD_MARGIN - body - SLOT_LENGTH)
+    heads = res_high_po(cell, x, bottom, body, dummies=True)
 
     # ref_bottom: replica source to the lower head of the middle strip
     strap_y = rail_y + STRAP_Y
     source, head = replica.sd[1], heads[0][0]
+    assert head.bottom + 200 <= min(rail_y, strap_y) and max(rail_y, strap_y) <= head.top - 200, \
+        "the resistor's bottom heads miss the rail or the strap"
     via_stack(cell, source.center().x, strap_y, "li", "met1")
     via_stack(cell, head.center().x, strap_y, "li", "met1")
     hline(cell, strap_y, source.center().x, head.center().x, 290)
@@ -351,11 +373,8 @@ def draw_sense_column(layout, netlist, latch):
     park_w = um(parts["park"].w)
     select_l = um(parts["select"].l)
 
-    # reference resistor body, the l that Magic extracts
-    body = um(parts["reference"].l)
-
-    # latch, with strobe and the ref_sel jog below it
-    strobe_y, jog_y, latch_y = 400, 960, 1300
+    # latch, with the strobe and latch_en lines below it
+    strobe_y, enable_y, latch_y = 400, 960, 1300
     place = db.Trans(CHANNEL - frame.left, latch_y - frame.bottom)
     cell.insert(db.CellInstArray(latch.cell_index(), place))
     pin = {name: place * point for name, point in pins.items()}
@@ -363,13 +382,11 @@ def draw_sense_column(layout, netlist, latch):
     axis = (pin["inp"].x + pin["inn"].x) // 2
     bl_x, ref_x = axis - TRUNK_GAP // 2, axis + TRUNK_GAP // 2
 
+    for name, y in (("strobe", strobe_y), ("enable", enable_y)):
+        vline(cell, pin[name].x, latch_y + 100, y)
+        via_stack(cell, pin[name].x, y, "met1", "met2")
     label(cell, "met1", "strobe", hline(cell, strobe_y, 0, width))
-    vline(cell, pin["strobe"].x, latch_y + 100, strobe_y)
-    via_stack(cell, pin["strobe"].x, strobe_y, "met1", "met2")
-    vline(cell, pin["enable"].x, latch_y + 100, jog_y)
-    via_stack(cell, pin["enable"].x, jog_y, "met1", "met2")
-    via_stack(cell, REF_SEL_X, jog_y, "met1", "met2")
-    hline(cell, jog_y, REF_SEL_X - 200, pin["enable"].x + 200, TRACK)
+    label(cell, "met1", "latch_en", hline(cell, enable_y, 0, width))
     label(cell, "met2", "data", vline(cell, pin["data"].x, 0, latch_y + 100))
 
     # latch rails run on across the column, its n-wells over the channel
@@ -389,13 +406,21 @@ def draw_sense_column(layout, netlist, latch):
         via_stack(cell, x, input_y, "met1", "met2")
         hline(cell, input_y, min(x, pin[name].x) - 200, max(x, pin[name].x) + 200, TRACK)
 
-    # bands from the latch up: replica, cells 3 to 0, park
-    bands = [("ref_sel", None, "replica", select_w)]
-    bands += [(f"row{k}", f"fuse{k}", "dummy" if k < CELLS - 1 else None, select_w) for k in reversed(range(CELLS))]
+    # Bands from the latch up: cells 3 to 0, each with a branch of the
+    # reference leg below it or a dummy beside it, then park. A branch's
+    # resistor reaches into the band above, which has no device on the
+    # reference side.
+    lines = list(BRANCHES)
+    bands = []
+    for k in reversed(range(CELLS)):
+        branch = lines.pop(0) if lines else None
+        if branch:
+            bands.append((branch, None, "replica", select_w))
+        bands.append((f"row{k}", f"fuse{k}", None if branch else "dummy", select_w))
     bands.append(("park", "park", "dummy", park_w))
 
     rail_y = input_y + 800
-    rails = []
+    rails, keep_out = [], []
     row_right = SD_LENGTH // 2 + select_l + SD_LENGTH
     resistor_x = ref_x + row_right + RES_SPACE + RES_WIDTH + RES_GAP
     for line, left, right, w in bands:
@@ -425,14 +450,16 @@ def draw_sense_column(layout, netlist, latch):
             if w == select_w:
                 source_pad(cell, device.sd[1])
         if right == "replica":
-            rail_y, keep_out = reference(cell, device, rail_y, line_y, resistor_x, body)
+            body = um(parts[BRANCHES[line]].l)
+            rail_y, span = reference(cell, device, rail_y, line_y, resistor_x, body)
+            keep_out.append(span)
         else:
             rail_y = line_y + LINE_GAP
 
-    # vss rails, the taps clear of the resistor
+    # vss rails, the taps clear of the resistors
     tap_end = resistor_x - RES_WIDTH - RES_GAP - RES_RPM - CLEAR
     for y in rails:
-        near = keep_out and keep_out[0] <= y <= keep_out[1]
+        near = any(low <= y <= high for low, high in keep_out)
         rail(cell, "p", y, width, (TAP_EDGE, tap_end if near else width - TAP_EDGE))
     park_line = band_top(rails[-1], park_w)
 
@@ -450,14 +477,11 @@ def draw_sense_column(layout, netlist, latch):
     label(cell, "met2", "bl", vline(cell, bl_x, input_y, bl_track, TRUNK))
     label(cell, "met2", "ref", vline(cell, ref_x, input_y, ref_track, TRUNK))
 
-    # spines: vss and ref_sel in the channel, vvdd on the right edge
+    # spines: vss in the channel, vvdd on the right edge
     vss = [vss_y] + rails
     vline(cell, SPINE_EDGE, vss[0], vss[-1], SPINE)
     for y in vss:
         via_stack(cell, SPINE_EDGE, y, "met1", "met2")
-    ref_sel_y = band_top(rails[0], select_w)
-    vline(cell, REF_SEL_X, jog_y, ref_sel_y, SPINE)
-    via_stack(cell, REF_SEL_X, ref_sel_y, "met1", "met2")
     vvdd = [vvdd_y, *vvdd_rails]
     x = width - SPINE_EDGE
     vline(cell, x, min(vvdd), max(vvdd), SPINE)

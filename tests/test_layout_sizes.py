@@ -3,6 +3,7 @@
 # ==============================================================================
 # layout/schematic.py needs no klayout, so these run on the plain Python.
 
+import shutil
 import sys
 
 import pytest
@@ -68,6 +69,53 @@ def test_layout_parts_cover_the_netlists():
     parts = column.column_parts(netlist)
     assert parts["mirror"].w == pytest.approx(netlist.sizes["leg_width"])
     assert parts["reference"].l == pytest.approx(netlist.sizes["ref_length"])
+    assert parts["reference_low"].l == pytest.approx(netlist.sizes["ref_low_length"])
+    assert parts["reference_high"].l == pytest.approx(netlist.sizes["ref_high_length"])
+    assert parts["replica"].devices == ("XMselect", "XMselect_low", "XMselect_high")
+    assert parts["dummy"].devices == ("XMdummy",)
+
+
+# ------------------------------------------------------------------------------
+# Reference leg of the drawn column
+# ------------------------------------------------------------------------------
+
+def column_netlist(tmp_path, old, new):
+    """The project's netlists with one change to ref_leg.spice."""
+    for path in (ROOT / "netlist").glob("*.spice"):
+        shutil.copy(path, tmp_path)
+    leg = tmp_path / "ref_leg.spice"
+    text = leg.read_text()
+    assert old in text
+    leg.write_text(text.replace(old, new))
+    return schematic.Netlist(tmp_path)
+
+
+def test_branch_lengths():
+    """The margin branches are 1.0 and 3.45 kohm at 325 ohm a square, and
+    the normal one, centred by make center, lies between them."""
+    import column
+    parts = column.column_parts(schematic.Netlist(ROOT / "netlist"))
+    normal, low, high = (parts[name].l for name in column.BRANCHES.values())
+    assert list(column.BRANCHES) == ["ref_sel", "ref_sel_low", "ref_sel_high"]
+    assert low == pytest.approx(1.005, abs=0.01)
+    assert high == pytest.approx(6.199, abs=0.01)
+    assert low < normal < high
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XRhigh high_bottom vss vss sky130_fd_pr__res_high_po w=0.69", "XRhigh high_bottom vss vss sky130_fd_pr__res_high_po w=1.41",
+     "reference_high is drawn as the kit's 0.69 um"),
+    ("XMselect_low ref ref_sel_low low_bottom vss sky130_fd_pr__nfet_01v8 w={select_width}",
+     "XMselect_low ref ref_sel_low low_bottom vss sky130_fd_pr__nfet_01v8 w={2*select_width}",
+     "draws XMselect and XMselect_low alike"),
+    ("XMdummy ref", "XMdummy2 ref", "XMdummy, which the netlist doesn't hold"),
+    (".ends ref_leg", "XMextra ref vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends ref_leg",
+     "doesn't draw XMextra"),
+])
+def test_reference_leg_refused(tmp_path, old, new, message):
+    import column
+    with pytest.raises(ValueError, match=message):
+        column.column_parts(column_netlist(tmp_path, old, new))
 
 
 def test_missing_device(tmp_path):
