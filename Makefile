@@ -39,7 +39,7 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer.json frafuse/netlist_
 # ------------------------------------------------------------------------------
 
 decks: build/bench/wake.sp build/bench/wake_pd_pulse.sp build/bench/wake_power_up.sp build/bench/wake_states.sp \
-       build/bench/wake_phase.sp build/bench/wake_open.sp
+       build/bench/wake_phase.sp build/bench/wake_open.sp build/bench/wake_margin.sp
 
 build/bench/wake.sp: bench/wake_deck.py
 	mkdir -p build/bench

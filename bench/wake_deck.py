@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# wake_deck.py: types out the whole-macro wake-up deck
+# wake_deck.py: types out the whole-macro wake-up decks
 # ==============================================================================
-"""Writes bench/wake.sp. The deck is regular (64 fuses, 64 host latches, 64 checks), so it is typed out here."""
+"""Writes bench/wake*.sp. The decks are regular (64 fuses, 64 host latches, 64 checks), so they are typed out here."""
 
 import argparse
 from pathlib import Path
@@ -27,7 +27,18 @@ CASES = {
     "states":   ("frafuse read from sequencer flops held in unfavourable states at release", 0, 0.0, None),
     "phase":    ("frafuse wake-up read, reset released just after a rising clock edge", 0, 20.0, None),
     "open":     ("frafuse wake-up read with every fuse open", 0, 20.0, None),
+    "margin":   ("frafuse wake-up read in the mode set by margin, fuses between the trips", 0, 20.0, None),
 }
+
+# Fuses of the margin case: name, resistance and the codes of margin[1:0] in
+# which it reads blown. Bit 16r+c holds entry (r+c) mod 4, so every row and
+# every column holds each value.
+MARGIN_FUSES = [
+    ("300",          "300",                 ()),
+    ("between_low",  "{fuse_between_low}",  (1,)),
+    ("between_high", "{fuse_between_high}", (0, 1, 3)),
+    ("5k",           "5k",                  (0, 1, 2, 3)),
+]
 
 # resistance of an open fuse
 OPEN_FUSE = "1meg"
@@ -50,6 +61,22 @@ FLOP_NODES = {"a_543_47#": 0, "a_761_289#": 1, "a_1108_47#": 1, "a_1283_21#": 0}
 def fuse_parity(bit):
     row, column = divmod(bit, COLUMNS)
     return (row + column) % 2
+
+
+def margin_fuse(bit):
+    row, column = divmod(bit, COLUMNS)
+    return (row + column) % len(MARGIN_FUSES)
+
+
+def margin_blown(bit):
+    """Control-section expression, 1 where the margin case's fuse reads blown in the measured mode."""
+    modes = MARGIN_FUSES[margin_fuse(bit)][2]
+    if not modes:
+        return "0"
+    if len(modes) == 4:
+        return "1"
+    terms = [f"(mode eq {mode})" for mode in modes]
+    return terms[0] if len(terms) == 1 else "(" + " + ".join(terms) + ")"
 
 
 def pd_source(pulse):
@@ -113,6 +140,53 @@ def waveforms():
     ]
 
 
+def margin_checks():
+    """Control lines of the margin case: shadow latches against the mode's word, and the sense differentials."""
+    bits = range(ROWS * COLUMNS)
+    lines = [
+        "* shadow latches against the word of the mode, 1 for blown",
+        "let mode = floor(margin_used + 0.5)",
+        'echo "margin_mode = $&mode"',
+        "let bit_errors = 0",
+    ]
+    for bit in bits:
+        lines += [
+            f"meas tran shadow_q{bit} find v(shadow{bit}) at=$&t_check",
+            f"let read{bit} = shadow_q{bit} gt half",
+            f"let expected{bit} = {margin_blown(bit)}",
+            f"let bit_errors = bit_errors + abs(read{bit} - expected{bit})",
+        ]
+    lines.append('echo "bit_errors = $&bit_errors"')
+    for row in range(ROWS):
+        for word in ("expected", "read"):
+            digits = "".join(f"$&{word}{COLUMNS * row + column}" for column in reversed(range(COLUMNS)))
+            lines.append(f'echo "row {row} {word:<8} {digits}"')
+    lines += [
+        "",
+        "* Sense differential bl - ref at each row's strobe, turned to the sign of",
+        "* the expected decision. The smallest over the sixteen fuses of each value",
+        "* is how near that value came to reading wrong, before the latch's offset.",
+    ]
+    for row in range(ROWS):
+        lines.append(f"meas tran t_strobe{row} when v(xmacro.strobe)=$&half rise={row + 1}")
+    for column in range(COLUMNS):
+        lines.append(f"let sense{column} = v(xmacro.xcolumn{column}.bl) - v(xmacro.xcolumn{column}.ref)")
+    for name, _, _ in MARGIN_FUSES:
+        lines.append(f"let sense_{name}_mv = 1e6")
+    for bit in bits:
+        row, column = divmod(bit, COLUMNS)
+        name = MARGIN_FUSES[margin_fuse(bit)][0]
+        lines += [
+            f"meas tran sense_at{bit} find sense{column} at=$&t_strobe{row}",
+            f"let toward = 1000 * sense_at{bit} * (2 * expected{bit} - 1)",
+            f"if toward lt sense_{name}_mv",
+            f"  let sense_{name}_mv = toward",
+            "end",
+        ]
+    lines += [f'echo "sense_{name}_mv = $&sense_{name}_mv"' for name, _, _ in MARGIN_FUSES]
+    return lines
+
+
 def deck(case="read", sequencer=None):
     title, ramp, release, pulse = CASES[case]
     last_release = release + pulse[0] + pulse[1] if pulse else release
@@ -130,8 +204,17 @@ def deck(case="read", sequencer=None):
         ".include ../netlist/sense_column.spice",
         ".include ../netlist/frafuse.spice",
         "",
-        "* pattern 0 blows every fuse whose row plus column is even, pattern 1 the others",
-        ".param pattern = 0",
+        *([
+            "* pattern 0 blows every fuse whose row plus column is even, pattern 1 the others",
+            ".param pattern = 0",
+        ] if case != "margin" else [
+            "* Fuses midway between the trips of the trip bench at tt (0.997, 2.380 and",
+            "* 3.441 kohm), about 30 and 23 mV from each trip at 44 uA",
+            ".param fuse_between_low  = 1.7k",
+            ".param fuse_between_high = 2.9k",
+        ]),
+        "* read mode, margin1 margin0 as a code from 0 to 3, steady over the run",
+        ".param margin = 0",
         f".param release_time = {release:g}n",
         ".csparam half_supply = {vdd/2}",
         "",
@@ -143,12 +226,16 @@ def deck(case="read", sequencer=None):
             "* host and macro supplies ramp together while the host holds pd high",
             f"Vdd_macro vdd   0 PWL(0 0 {ramp:g}n {{vdd}})",
             f"Vdd_host  vhost 0 PWL(0 0 {ramp:g}n {{vdd}})"]),
-        "Vpattern  pattern_level 0 {pattern}",
+        "Vpattern  pattern_level 0 {pattern}" if case != "margin" else "Vmargin   margin_level  0 {margin}",
         "",
         pd_source(pulse) if case != "states" else "Vpd_source pd_source 0 0",
         "Xpd_driver pd_source 0 0 vhost vhost pd sky130_fd_sc_hd__buf_4",
         "Vclk_source clk_source 0 PULSE(0 {vdd} 5n 0.2n 0.2n 9.8n 20n)",
         "Xclk_driver clk_source 0 0 vhost vhost clk sky130_fd_sc_hd__buf_4",
+        "Vmargin0_source margin0_source 0 {margin == 1 || margin == 3 ? vdd : 0}",
+        "Vmargin1_source margin1_source 0 {margin >= 2 ? vdd : 0}",
+        "Xmargin0_driver margin0_source 0 0 vhost vhost margin0 sky130_fd_sc_hd__buf_4",
+        "Xmargin1_driver margin1_source 0 0 vhost vhost margin1 sky130_fd_sc_hd__buf_4",
         "",
         "* host bias sink, off in power-down, settled 50 ns after release",
         "Ibias_reference vhost sink_gate PWL(0 0 {release_time + 10n} 0 {release_time + 50n} 50u)",
@@ -159,12 +246,17 @@ def deck(case="read", sequencer=None):
         "* Macro, fuse models and host shadow latches",
         "* " + "=" * 78,
         "",
-        f"Xmacro vdd 0 pd clk ibias {fuse_pins} {data_pins} {load_pins} ready frafuse",
+        f"Xmacro vdd 0 pd clk margin0 margin1 ibias {fuse_pins} {data_pins} {load_pins} ready frafuse",
         "Xready_receiver ready 0 0 vhost vhost ready_host sky130_fd_sc_hd__buf_1",
         "",
     ]
     for bit in bits:
-        resistance = OPEN_FUSE if case == "open" else f"{{pattern == {fuse_parity(bit)} ? 5k : 300}}"
+        if case == "open":
+            resistance = OPEN_FUSE
+        elif case == "margin":
+            resistance = MARGIN_FUSES[margin_fuse(bit)][1]
+        else:
+            resistance = f"{{pattern == {fuse_parity(bit)} ? 5k : 300}}"
         lines.append(f"Rfuse{bit} fuse{bit} 0 {resistance}")
     lines.append("")
     for bit in bits:
@@ -180,9 +272,13 @@ def deck(case="read", sequencer=None):
         ]
 
     outputs = ["ready"] + [f"load{row}" for row in range(ROWS)] + [f"data{column}" for column in range(COLUMNS)]
-    probes = ["v(vdd)", "v(pd)", "v(pattern_level)", "i(vdd_macro)", "v(xmacro.rst_n)", "v(xmacro.mirror_en)",
+    level = "v(margin_level)" if case == "margin" else "v(pattern_level)"
+    probes = ["v(vdd)", "v(pd)", level, "i(vdd_macro)", "v(xmacro.rst_n)", "v(xmacro.mirror_en)",
               "v(xmacro.strobe)", "v(xmacro.xcolumn0.ref)"]
     probes += [f"v({name})" for name in outputs] + [f"v(shadow{bit})" for bit in bits]
+    if case == "margin":
+        sense = [f"v(xmacro.xcolumn{column}.{node})" for column in range(COLUMNS) for node in ("bl", "ref")]
+        probes += [probe for probe in sense if probe not in probes]
     if case == "read":
         probes += [probe for probe in map(waveform_probe, WAVEFORM_NODES) if probe not in probes]
     if case == "phase":
@@ -219,7 +315,8 @@ def deck(case="read", sequencer=None):
         "end",
         "let half = v(vdd)[length(v(vdd)) - 1] / 2",
         "let t_check = time[length(time) - 1] - 0.5n",
-        "meas tran pattern_used find v(pattern_level) at=1n",
+        "meas tran pattern_used find v(pattern_level) at=1n" if case != "margin" else
+        "meas tran margin_used find v(margin_level) at=1n",
         "",
         "* ready counts only once load3 has risen, and with load3 low at the end",
         "meas tran t_release when v(pd)=$&half fall=last" if case != "states" else "let t_release = 0",
@@ -283,15 +380,18 @@ def deck(case="read", sequencer=None):
         'echo "mirror_start_ns = $&mirror_start_ns"',
         "",
         ]
-    lines += [
-        "* shadow latches against the pattern",
-        "let bit_errors = 0",
-    ]
-    for bit in bits:
-        lines.append(f"meas tran shadow_q{bit} find v(shadow{bit}) at=$&t_check")
-        blown = "1" if case == "open" else f"(pattern_used eq {fuse_parity(bit)})"
-        lines.append(f"let bit_errors = bit_errors + abs((shadow_q{bit} gt half) - {blown})")
-    lines.append('echo "bit_errors = $&bit_errors"')
+    if case == "margin":
+        lines += margin_checks()
+    else:
+        lines += [
+            "* shadow latches against the pattern",
+            "let bit_errors = 0",
+        ]
+        for bit in bits:
+            lines.append(f"meas tran shadow_q{bit} find v(shadow{bit}) at=$&t_check")
+            blown = "1" if case == "open" else f"(pattern_used eq {fuse_parity(bit)})"
+            lines.append(f"let bit_errors = bit_errors + abs((shadow_q{bit} gt half) - {blown})")
+        lines.append('echo "bit_errors = $&bit_errors"')
     if case == "read":
         lines += waveforms()
         lines += [

@@ -404,3 +404,67 @@ commit 0e77e5b (2026-12-25), with the sense column and latch extracted.
        71.9 ns at the crossings. Read energy 0.535 nJ at tt against 0.593 nJ.
        A release 0.46 ns after the edge at ss was still caught by the
        synchroniser (249.3 ns), hence the row on the wait.
+
+4 Review of the margin-read mode
+--------------------------------
+
+The plan of the margin-read mode was reviewed by reading and hand
+calculation before it was built (R32 to R34). Figures below come from the
+clean-clone CI run on commit CI_COMMIT, with the sense column and latch
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and what it showed
+   * - R32
+     - Margin flops cleared by rst_n and loaded at mirror enable: a release
+       of rst_n inside their recovery window lets the synchroniser start the
+       read while the flops still hold 00, so an intact-margin screen runs
+       against the normal reference with no flag.
+     - serious
+     - The two mode flops have no reset. They load margin[1:0] at every
+       rising edge while mirror_en is low and hold while it is high, and the
+       three reference selects are gated by the read, so no select is high
+       outside it and exactly one is high during it.
+     - sequencer bench (sequencer_bench_failures, 0 checks failed, and
+       sequencer_reset_unknowns, 0 outputs): every code held over a read,
+       margin moved 1 ns before and 1 ns after the edge that raises
+       mirror_en for four code sequences, margin moved around every edge of
+       a read in modes 01 and 10 and then taken at the next wake-up, a
+       margin read cut by reset. The same bench on the routed netlist
+       (sequencer_final_netlist, 0). Ran.
+   * - R33
+     - Every trip lies between about 0.9 and 4.9 kohm, so 300 ohm and
+       5 kohm fuses read alike in all three modes, and the trip bench drives
+       the selects itself. A swapped decode of 01 and 10, or two swapped
+       select drivers in the top netlist, would pass every bench.
+     - serious
+     - The sequencer bench checks which select is high for each code. The
+       wake bench reads, in each mode at tt, fuses placed midway between the
+       measured trips (1.7 kohm, which reads blown only in the intact-margin
+       read, and 2.9 kohm, which reads intact only in the blown-margin read)
+       beside 300 ohm and 5 kohm fuses in every row and column. The planted
+       fault margin_decode_swapped swaps the decode of 01 and 10 in the RTL.
+     - wake_margin at tt in modes 00, 01 and 10 (margin_read_normal,
+       margin_read_intact, margin_read_blown): WAKE_MARGIN. The fault
+       margin_decode_swapped is caught by sequencer_bench_failures. Ran.
+   * - R34
+     - The trip budget counted the latch's offset as a spread only, and a
+       3.7 kohm blown branch would reach about 4.9 kohm at the res-high and
+       hot crossing in the worst sample, over the 4.7 kohm budget.
+     - minor
+     - The blown branch is 3.45 kohm and the intact branch 1.0 kohm, each a
+       replica select on its own res_high_po. The trip bench finds the three
+       trips of one column in one run, by bisection of a bench-side fuse
+       between strobes, and runs at every corner, at the two resistor
+       crossings and with the 30 fixed seeds at ff and ss.
+     - trip rows at every corner, at the crossings and in 60 samples
+       (trip_normal, trip_intact, trip_blown, intact_guard, blown_guard,
+       margin_reads and their _crossings and _samples rows): TRIP_FIGURES
+       Ran.

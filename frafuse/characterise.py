@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -180,7 +181,29 @@ def precharge_release(time, current, released, end):
     return precharge, delay, float(recovery(delay)), float(kick_time), settle_time
 
 
-def parameters_from(nodes, startup, latch, vdd):
+def balanced_latch_body(folder):
+    """The latch sweep with both inputs behind the reference resistance, written
+    into folder.
+
+    The sweep's own cases put the fuse side at 0.6 and 5.3 kohm, where the
+    tail's kick moves the flip point by tens of mV, and their mean is not the
+    flip point of a trip, where both sense nodes sit behind nearly the same
+    resistance.
+    """
+    text = LATCH_SWEEP.read_text()
+    for value in ("600", "5300"):
+        text, count = re.subn(rf"^(\s*alterparam fuse_res = ){value}\s*$", r"\1$&balanced_res", text,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise SimulationError(f"{LATCH_SWEEP} has no single 'alterparam fuse_res = {value}' line")
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "latch_balanced.spice"
+    path.write_text(".csparam balanced_res = {ref_resistance}\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def parameters_from(nodes, startup, latch, balanced, vdd):
     bitline_v, fuse_v, reference_v = need(nodes, ["bitline_v", "fuse_v", "reference_v"], "nodes")
     leg_current = fuse_v / BLOWN_FUSE
     if not leg_current > 0:
@@ -198,6 +221,13 @@ def parameters_from(nodes, startup, latch, vdd):
     coupling = coupling_capacitance(transfer, bitline_z)
     park_v, = need(nodes, ["park_bitline_v"], "nodes")
 
+    # each margin branch over the leg current of its own operating point
+    low_v, low_fuse_v, high_v, high_fuse_v = need(
+        nodes, ["reference_low_v", "reference_low_fuse_v", "reference_high_v", "reference_high_fuse_v"],
+        "nodes")
+    if not (low_fuse_v > 0 and high_fuse_v > 0):
+        raise MeasureError("no leg current with a margin branch selected")
+
     wave = read_waveform(startup, ["mirror_en", "precharge_in", "row0", "leg", "row0_in"])
     time = wave["time"]
     enabled = crossing(time, wave["mirror_en"], vdd / 2)
@@ -213,7 +243,8 @@ def parameters_from(nodes, startup, latch, vdd):
     rise_delay = selected - crossing(time, wave["row0_in"], vdd / 2)
     fall_delay = deselected - crossing(time, wave["row0_in"], vdd / 2, rising=False)
 
-    offset_mv, decision_ns = need(latch, ["offset_mv", "decision_ns"], "latch")
+    decision_ns, = need(latch, ["decision_ns"], "latch")
+    offset_mv, = need(balanced, ["offset_mv"], "latch_balanced")
 
     return {
         "VDD": vdd,
@@ -234,6 +265,8 @@ def parameters_from(nodes, startup, latch, vdd):
         "ROW_FALL_DELAY": fall_delay,
         "PARK_RESISTANCE": park_v / leg_current,
         "REFERENCE_PATH": reference_v / leg_current,
+        "REFERENCE_PATH_LOW": low_v / (low_fuse_v / BLOWN_FUSE),
+        "REFERENCE_PATH_HIGH": high_v / (high_fuse_v / BLOWN_FUSE),
         "BITLINE_CAP": bitline_cap,
         "REFERENCE_CAP": reference_cap,
         "LATCH_OFFSET": offset_mv * 1e-3,
@@ -246,7 +279,7 @@ def parameters_from(nodes, startup, latch, vdd):
 # ------------------------------------------------------------------------------
 
 def characterise(folder):
-    """Run the three block decks in folder and return the model's parameters."""
+    """Run the block decks in folder and return the model's parameters."""
     header, netlist = signoff_files()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
@@ -255,4 +288,5 @@ def characterise(folder):
     nodes = run_deck("nodes", DECKS / "nodes.spice", folder, header, netlist)
     run_deck("startup", DECKS / "startup.spice", folder, header, netlist)
     latch = run_deck("latch", LATCH_SWEEP, folder, header, netlist)
-    return parameters_from(nodes, folder / "startup.txt", latch, vdd)
+    balanced = run_deck("latch_balanced", balanced_latch_body(folder), folder, header, netlist)
+    return parameters_from(nodes, folder / "startup.txt", latch, balanced, vdd)

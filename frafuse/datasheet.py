@@ -431,10 +431,12 @@ MODEL_PARAMETERS = [
     ("ROW_RISE_DELAY",    1e9,  "ns",   "logic edge to the row line's rising half-supply crossing"),
     ("ROW_FALL_DELAY",    1e9,  "ns",   "logic edge to the row line's falling half-supply crossing"),
     ("PARK_RESISTANCE",   1,    "ohm",  "bitline park on-resistance"),
-    ("REFERENCE_PATH",    1e-3, "kohm", "replica select and reference resistor"),
+    ("REFERENCE_PATH",    1e-3, "kohm", "replica select and reference resistor, normal branch"),
+    ("REFERENCE_PATH_LOW",  1e-3, "kohm", "replica select and reference resistor, intact-margin branch"),
+    ("REFERENCE_PATH_HIGH", 1e-3, "kohm", "replica select and reference resistor, blown-margin branch"),
     ("BITLINE_CAP",       1e15, "fF",   "bitline node capacitance at the read point"),
     ("REFERENCE_CAP",     1e15, "fF",   "reference node capacitance at the read point"),
-    ("LATCH_OFFSET",      1e3,  "mV",   "latch offset, mean of the two flip points"),
+    ("LATCH_OFFSET",      1e3,  "mV",   "latch flip point, both inputs behind the reference resistance"),
     ("LATCH_DECISION",    1e9,  "ns",   "strobe to data for a 50 mV read"),
 ]
 
@@ -619,6 +621,9 @@ def model_section(context):
     agreement = run.entry("model_settling_agreement")
     rows = [[name, number(printed_figure(log, name, prefix="parameter ") * scale, unit), meaning]
             for name, scale, unit, meaning in MODEL_PARAMETERS]
+    trips = [[label, f"{printed_figure(log, f'model_trip_{mode}_kohm'):.3f}",
+              f"{printed_figure(log, f'trip_{mode}_kohm'):.3f}"]
+             for mode, label in (("normal", "normal"), ("intact", "intact margin"), ("blown", "blown margin"))]
     return f"""\
 ### 4.5 Read-path model
 
@@ -636,7 +641,110 @@ block simulations that the model bench runs at the corner, and those at tt are l
 At tt the model settles in {printed_figure(log, 'model_settling_ns'):.3f} ns from row select to within 5 mV of the
 final differential, and the transistor column, run with a 10 ps step, in
 {printed_figure(log, 'column_settling_ns'):.3f} ns, so they differ by {agreement.worst} {agreement.unit}. The
-sequencer bench reads both patterns through the sequencer's RTL and this model.
+sequencer bench reads both patterns in each read mode through the sequencer's RTL and this model.
+
+The reference node follows whichever of the three branches the sequencer selects, so the model has a trip
+resistance in each mode, which the model bench finds by reading fuses spread over a narrowing interval. At tt
+they are listed below beside the transistor column's from the trip bench, which the model bench runs at the
+same corner.
+
+{table(["Read", "Model (kohm)", "Transistors (kohm)"], trips)}
+
+The largest difference is {printed_figure(log, 'trip_agreement_pct'):.2f}% at tt and
+{run.entry('model_trip_agreement').worst} {run.entry('model_trip_agreement').unit} over the corners.
+"""
+
+
+# trip rows: the figure's row at every corner, at the crossings and in the samples
+TRIP_ROWS = [("trip_normal", "Normal"), ("trip_intact", "Intact margin"), ("trip_blown", "Blown margin"),
+             ("intact_guard", "Intact over normal"), ("blown_guard", "Blown over normal")]
+TRIP_SETS = ("", "_crossings", "_samples")
+MARGIN_MODES = [("00, 11", "normal", "ref_sel", "ref_resistance"),
+                ("01", "intact margin", "ref_sel_low", "ref_low_resistance"),
+                ("10", "blown margin", "ref_sel_high", "ref_high_resistance")]
+
+
+def trip_figures(run, name):
+    """where -> figure of a trip row and of its crossings and samples rows."""
+    return {where: value for suffix in TRIP_SETS for where, value in run.figures(name + suffix)}
+
+
+def margin_section(context, sizes_path):
+    run = context.runs["frafuse"]
+    sizes = read_sizes(sizes_path)
+    by_row = {name: trip_figures(run, name) for name, _ in TRIP_ROWS}
+    places = list(by_row["trip_normal"])
+    sampled = [where for where in places if " sample " in where]
+    listed = [where for where in places if where not in sampled]
+    rows = [[where, *(f"{by_row[name][where]:.3g}" for name, _ in TRIP_ROWS)] for where in listed]
+    for corner in dict.fromkeys(where.split()[0] for where in sampled):
+        chosen = [where for where in sampled if where.split()[0] == corner]
+        rows.append([f"{corner}, {len(chosen)} samples",
+                     *(f"{min(by_row[name][where] for where in chosen):.3g} to "
+                       f"{max(by_row[name][where] for where in chosen):.3g}" for name, _ in TRIP_ROWS)])
+    summary = [[label, f"{min(by_row[name].values()):.3g}", f"{by_row[name]['tt']:.3g}",
+                f"{max(by_row[name].values()):.3g}"] for name, label in TRIP_ROWS]
+    modes = [[code, mode, line, f"{sizes[size] / 1e3:.3g}"] for code, mode, line, size in MARGIN_MODES]
+    least = {name: min(values.values()) for name, values in by_row.items()}
+    most = {name: max(values.values()) for name, values in by_row.items()}
+    limits = {name: run.entry(name).limit for name, _ in TRIP_ROWS}
+    figure = context.figure(
+        "trips", "Trip resistance of each read at every corner and resistor crossing, with the budgets dashed.",
+        [run], lambda path, label: plots.trip_resistances(
+            {mode: {where: by_row[name][where] for where in listed} for name, mode in TRIP_ROWS[:3]},
+            {mode: (run.row(name).spec.get("min"), run.row(name).spec.get("max")) for name, mode in TRIP_ROWS[:3]},
+            "Trip resistances", label, path))
+    differentials = []
+    for name, mode in (("intact_margin_differential_mv", "intact margin"),
+                       ("blown_margin_differential_mv", "blown margin")):
+        found = {where: printed_figure(run.run_folder("trip", where) / "post.log", name) for where in places}
+        where = min(found, key=found.get)
+        differentials.append([mode, number(found[where], "mV"), where])
+    return f"""\
+### 4.6 Margin read
+
+Production test reads every fuse twice more, against a lower and against a higher reference, so that a fuse
+that passes both margin reads still reads right over the whole range in the field. The reference node holds
+three branches, each a replica of the row select on a res_high_po of its own, and margin[1:0] chooses the one
+that conducts during the read. The branches are listed below.
+
+{table(["margin[1:0]", "Read", "Select line", "Branch resistance (kohm)"], modes)}
+
+The sequencer follows margin[1:0] at every rising clock edge while the mirror is off and holds it from the edge
+that starts the read (cycle 0), so the pins must be stable from pd's fall until ready, and a change during a read
+takes effect at the next wake-up. The mode flops have no reset, and the select lines are gated by the read, so
+a reset released at any phase starts a whole read in the mode that was sampled. The latch enable has a line of
+its own and is high over the read in every mode.
+
+The trip resistance of a read is the fuse resistance at which the column's decision changes: a fuse above it
+reads blown. The trip bench finds all three trips of one column in one run, by a bisection of a bench-side
+fuse resistance between strobes, and prints them with their ratios to the normal trip, which are taken at the
+same corner and in the same sample because a production test and a field read happen on the same die. The
+figures at every corner, at the resistor crossings (ss at 85 C, res high and hot, and ff at -20 C, res low and
+cold) and over the 30 fixed-seed samples at ff and ss are listed below ({run.netlist("trip_normal")}, kohm and
+ratios, {run.label}). Figure {figure.number} draws those at the corners and crossings.
+
+{table(["Where", *(label for _, label in TRIP_ROWS)], rows)}
+
+{figure.text}
+
+Over every corner, crossing and sample the trips and guard ratios span the values below, against the budgets
+of the design (normal {limits['trip_normal']} kohm, intact margin {limits['trip_intact']} kohm and
+{limits['intact_guard']} of normal, blown margin {limits['trip_blown']} kohm and {limits['blown_guard']} of
+normal).
+
+{table(["Figure", "Least", "Typical (tt)", "Greatest"], summary)}
+
+The intact-margin read rejects as blown every fuse above its trip. A fuse below
+{least['trip_intact']:.3g} kohm passes it at every corner and in every sample, and one above
+{most['trip_intact']:.3g} kohm fails it everywhere. The blown-margin read rejects as intact every fuse below
+its trip, so a fuse above {most['trip_blown']:.3g} kohm passes it everywhere and one below
+{least['trip_blown']:.3g} kohm fails it everywhere. On one die the intact-margin trip is at most
+{most['intact_guard']:.3g} times the normal trip and the blown-margin trip at least {least['blown_guard']:.3g}
+times it, so a fuse that passes both margin reads sits that far from the normal trip on either side. In every
+mode a 300 ohm fuse reads intact and a 5 kohm fuse blown, with the smallest differentials below.
+
+{table(["Read", "Smallest differential", "Where"], differentials)}
 """
 
 
@@ -876,6 +984,7 @@ def build(arguments, root=ROOT):
         column_section(context),
         offset_section(context),
         model_section(context),
+        margin_section(context, root / "netlist" / "sizes.spice"),
         wake_section(context),
         power_down_section(context),
         sizing_section(context, root / "netlist" / "sizes.spice", root / "netlist" / "sizes_record.json"),

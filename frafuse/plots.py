@@ -73,6 +73,36 @@ def differential_bars(series, limit, title, run_label, path):
 
 
 # ------------------------------------------------------------------------------
+# Trip resistances
+# ------------------------------------------------------------------------------
+
+def trip_resistances(series, budgets, title, run_label, path):
+    """series: read -> {corner or condition: trip in kohm}; budgets: label -> (least, greatest), in the
+    order of series, None where a side has no budget."""
+    places = list(dict.fromkeys(place for by_place in series.values() for place in by_place))
+    figure, axes = plt.subplots(figsize=SIZE)
+    positions = np.arange(len(places))
+    colours = ["tab:blue", "tab:green", "tab:orange"]
+    for colour, (label, by_place), (budget, bounds) in zip(colours, series.items(), budgets.items()):
+        values = [by_place.get(place, np.nan) for place in places]
+        axes.plot(positions, values, marker="o", color=colour, label=label)
+        for value, x in zip(values, positions):
+            axes.annotate(f"{value:.2f}", (x, value), textcoords="offset points", xytext=(0, 6), ha="center",
+                          fontsize=7, color=colour)
+        for bound in bounds:
+            if bound is not None:
+                axes.axhline(bound, color=colour, linestyle="--", linewidth=1)
+        axes.plot([], [], color=colour, linestyle="--", linewidth=1, label=f"budget, {budget}")
+    axes.set_xticks(positions, [place.replace(" ", "\n") for place in places], fontsize=8)
+    axes.set_ylabel("trip resistance (kohm)")
+    axes.set_ylim(0, 5.5)
+    axes.set_title(title)
+    axes.grid(axis="y", alpha=0.3)
+    axes.legend(loc="upper center", ncol=2, fontsize=7)
+    finish(figure, run_label, path)
+
+
+# ------------------------------------------------------------------------------
 # Latch offset samples
 # ------------------------------------------------------------------------------
 

@@ -140,6 +140,10 @@ endmodule
 // A comparator with an input offset. The decision lands a fixed delay after
 // the strobe and holds until the next one. data is held low while enable is
 // low, as the NAND latch's third input does.
+// The offset is the latch's flip point with both inputs behind the reference
+// resistance, as at a trip. Behind unequal resistances the tail's kick moves
+// the flip point by tens of mV, which a read of 300 ohm or 5 kohm absorbs
+// but which would shift every trip by about 0.27 kohm.
 
 module sense_comparator (
   input  real  bitline,
@@ -168,17 +172,21 @@ endmodule
 // ------------------------------------------------------------------------------
 // One column
 // ------------------------------------------------------------------------------
-// Each row's fuse is intact or blown. A path through a select of conductance
-// g and a fuse r conducts g / (1 + g r).
+// A path through a select of conductance g and a fuse r conducts g / (1 + g r).
+// The reference node is loaded by every branch whose select is high, which is
+// exactly one during a read.
 
 module column_model (
   input  logic       mirror_en,
   input  logic       precharge,
   input  logic       park,
+  input  logic       latch_en,
   input  logic       ref_sel,
+  input  logic       ref_sel_low,
+  input  logic       ref_sel_high,
   input  logic [3:0] row,
   input  logic       strobe,
-  input  logic [3:0] blown,
+  input  real        resistance [4],   // ohm, fuse of each row
   output real        bitline,
   output real        reference,
   output logic       data
@@ -189,12 +197,8 @@ module column_model (
   real bitline_current, reference_current;
   real bitline_conductance, reference_conductance, injection;
 
-  function automatic real fuse_resistance(logic is_blown);
-    return is_blown ? FUSE_BLOWN : FUSE_INTACT;
-  endfunction
-
-  function automatic real path(real conductance, logic is_blown);
-    return conductance / (1.0 + conductance * fuse_resistance(is_blown));
+  function automatic real path(real conductance, real fuse);
+    return conductance / (1.0 + conductance * fuse);
   endfunction
 
   leg_mirror
@@ -209,15 +213,19 @@ module column_model (
 
     // fuse pin from the path's current of the last step
     always #(STEP_NS)
-      source = bitline * path(conductance, blown[r]) * fuse_resistance(blown[r]);
+      source = bitline * path(conductance, resistance[r]) * resistance[r];
   end
 
   always #(STEP_NS) begin
     bitline_conductance = park ? 1.0 / PARK_RESISTANCE : 0.0;
-    bitline_conductance += path(fuse[0].conductance, blown[0]) + path(fuse[1].conductance, blown[1])
-                         + path(fuse[2].conductance, blown[2]) + path(fuse[3].conductance, blown[3]);
+    bitline_conductance += path(fuse[0].conductance, resistance[0])
+                         + path(fuse[1].conductance, resistance[1])
+                         + path(fuse[2].conductance, resistance[2])
+                         + path(fuse[3].conductance, resistance[3]);
     injection = fuse[0].injection + fuse[1].injection + fuse[2].injection + fuse[3].injection;
-    reference_conductance = ref_sel ? 1.0 / REFERENCE_PATH : 0.0;
+    reference_conductance = (ref_sel      ? 1.0 / REFERENCE_PATH      : 0.0)
+                          + (ref_sel_low  ? 1.0 / REFERENCE_PATH_LOW  : 0.0)
+                          + (ref_sel_high ? 1.0 / REFERENCE_PATH_HIGH : 0.0);
   end
 
   sense_node #(.CAPACITANCE(BITLINE_CAP))
@@ -228,24 +236,27 @@ module column_model (
     reference_node (.current(reference_current), .conductance(reference_conductance),
                     .voltage(reference));
 
-  sense_comparator latch (.bitline, .reference, .strobe, .enable(ref_sel), .data);
+  sense_comparator latch (.bitline, .reference, .strobe, .enable(latch_en), .data);
 
 endmodule
 
 // ------------------------------------------------------------------------------
 // Read path
 // ------------------------------------------------------------------------------
-// Sixteen columns on the sequencer's lines. blown[16 r + c] is the fuse of row
-// r in column c.
+// Sixteen columns on the sequencer's lines. resistance[16 r + c] is the fuse
+// of row r in column c.
 
 module read_path (
   input  logic        mirror_en,
   input  logic        precharge,
   input  logic        park,
+  input  logic        latch_en,
   input  logic        ref_sel,
+  input  logic        ref_sel_low,
+  input  logic        ref_sel_high,
   input  logic [3:0]  row,
   input  logic        strobe,
-  input  logic [63:0] blown,
+  input  real         resistance [64],
   output logic [15:0] data
 );
 
@@ -253,8 +264,9 @@ module read_path (
     real bitline, reference;
 
     column_model model (
-      .mirror_en, .precharge, .park, .ref_sel, .row, .strobe,
-      .blown({blown[48 + c], blown[32 + c], blown[16 + c], blown[c]}),
+      .mirror_en, .precharge, .park, .latch_en, .ref_sel, .ref_sel_low, .ref_sel_high,
+      .row, .strobe,
+      .resistance('{resistance[c], resistance[16 + c], resistance[32 + c], resistance[48 + c]}),
       .bitline, .reference, .data(data[c])
     );
   end

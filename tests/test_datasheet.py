@@ -395,9 +395,14 @@ def arguments(tmp_path):
     (column / "spec" / "column" / "tt" / "post.log").write_text("bitline_wire_ff = 17.58\nreference_wire_ff = 16.81\n")
 
     shutil.copy(CASES / "wake_waveforms.txt", macro / "spec" / "wake" / "tt_pattern_0")
+    for index, folder in enumerate(sorted((macro / "spec" / "trip").iterdir())):
+        (folder / "post.log").write_text(f"intact_margin_differential_mv = {30 + index}\n"
+                                         f"blown_margin_differential_mv = {60 - index}\n")
     (macro / "spec" / "model" / "tt" / "command.log").write_text(
         "".join(f"parameter {name} = 1e-6\n" for name, *_ in datasheet.MODEL_PARAMETERS)
-        + "model_settling_ns = 1.241\ncolumn_settling_ns = 1.260\n")
+        + "model_settling_ns = 1.241\ncolumn_settling_ns = 1.260\n"
+        + "".join(f"model_trip_{mode}_kohm = 2\ntrip_{mode}_kohm = 2.01\n" for mode in ("normal", "intact", "blown"))
+        + "trip_agreement_pct = 0.5\n")
     (macro / "spec" / "sequencer_flow" / "tt" / "final_timing.log").write_text(
         "slack slow setup 3.9\nslack slow hold 0.44\nslack fast setup 5.1\nslack fast hold 0.16\n")
     return SimpleNamespace(run=macro, column=column, latch=latch, pending=CASES / "pending",
@@ -408,10 +413,10 @@ def test_whole_datasheet(arguments):
     text = datasheet.build(arguments)
     commit, _ = datasheet.git_state()
     for section in ("Description", "Pins", "Operating conditions", "Electrical characteristics", "Sense column",
-                    "Latch offset", "Read-path model", "Wake-up timing", "Power-down", "Sizing", "Layout",
+                    "Latch offset", "Read-path model", "Margin read", "Wake-up timing", "Power-down", "Sizing", "Layout",
                     "Sequencer netlist", "Open items"):
         assert re.search(rf"^#+ [\d.]+ {section}", text, re.MULTILINE), section
-    for name in ("column_read", "differential", "latch_offset", "wake"):
+    for name in ("column_read", "differential", "latch_offset", "trips", "wake"):
         assert (arguments.figures / f"datasheet_{name}.png").exists()
         assert re.search(rf"\(datasheet_{name}.png\)\n\nFigure \d\. .* From the signoff run .*commit {commit}", text)
 

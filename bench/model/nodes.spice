@@ -20,14 +20,17 @@ Von   on   0 {vdd}
 Voff  off  0 0
 Vpark park 0 0
 Vrow1 row1 0 {vdd}
+Vref_sel      ref_sel      0 {vdd}
+Vref_sel_low  ref_sel_low  0 0
+Vref_sel_high ref_sel_high 0 0
 
 * ------------------------------------------------------------------------------
 * Column and loads
 * ------------------------------------------------------------------------------
 
 Xmirror vvdd 0 ibias on off vbp vbc mirror_bias
-Xcolumn vvdd 0 vbp vbc park on on off off off row1 off off off fuse0 fuse1 fuse2 fuse3 data
-+ sense_column
+Xcolumn vvdd 0 vbp vbc park on ref_sel ref_sel_low ref_sel_high off row1 off off off
++ fuse0 fuse1 fuse2 fuse3 data sense_column
 Rfuse0 fuse0 0 300
 Rfuse1 fuse1 0 5k
 Rfuse2 fuse2 0 300
@@ -129,6 +132,24 @@ let row_bitline_imag = imag(z)
 echo "row_bitline_real = $&row_bitline_real"
 echo "row_bitline_imag = $&row_bitline_imag"
 alter vrow1 acmag=0
+
+* each margin branch in place of the normal one
+alter vref_sel dc=0
+alter vref_sel_low dc=$&gate_high
+op
+let reference_low_v = v(xcolumn.ref)
+let reference_low_fuse_v = v(fuse1)
+echo "reference_low_v = $&reference_low_v"
+echo "reference_low_fuse_v = $&reference_low_fuse_v"
+alter vref_sel_low dc=0
+alter vref_sel_high dc=$&gate_high
+op
+let reference_high_v = v(xcolumn.ref)
+let reference_high_fuse_v = v(fuse1)
+echo "reference_high_v = $&reference_high_v"
+echo "reference_high_fuse_v = $&reference_high_fuse_v"
+alter vref_sel_high dc=0
+alter vref_sel dc=$&gate_high
 
 * select at three quarters of its gate drive
 alter vrow1 dc=$&gate_low

@@ -3,18 +3,19 @@
 frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At every wake-up it reads four rows of sixteen fuses into the host's shadow latches (column-gain and black-level trim), raises ready, and is then powered down completely until the next frame. It runs from 1.62 to 1.98 V over -20 to 85 C. Each column compares its fuse leg against a res_high_po reference leg carrying the same mirrored read current, and a PMOS-input StrongARM latch resolves the two sense nodes, which stay below 0.4 V. The read current, the reference resistance, the row-select width and the latch input-pair width are centred by feasible-region approximation with convex polytopes (`make center`). The sense column and its latch are drawn with a klayout.db script (`make layout`), DRC and LVS clean, and every bench that uses them simulates their extracted netlists.
 
 ```
- vdd   pd                      ibias          clk
-  |     |                        |              |
-+-+-----+------------------+     |              |
-| pd_header                |     |              |
-|  hvt PMOS header, rail   |     |              |
-|  discharge, reset hold   |     |              |
-+----+--------------+------+     |              |
-     | vvdd         | rst_n      |              |
-     |      +-------+------------+--------------+---------+
+ vdd   pd                      ibias          clk  margin[1:0]
+  |     |                        |              |    |
++-+-----+------------------+     |              |    |
+| pd_header                |     |              |    |
+|  hvt PMOS header, rail   |     |              |    |
+|  discharge, reset hold   |     |              |    |
++----+--------------+------+     |              |    |
+     | vvdd         | rst_n      |              |    |
+     |      +-------+------------+--------------+----+----+
      |      | sequencer (SystemVerilog, kit cells)         |--> load[3:0], ready
      |      +--+---------+----------+----------+----------+
-     |         |mirror_en |precharge |row[3:0]  |park, ref_sel, strobe
+     |         |mirror_en |precharge |row[3:0]  |park, strobe, latch_en,
+     |         |          |          |          |ref_sel, ref_sel_low, ref_sel_high
      |   +-----+---------+-+         |          |
      +---+ mirror_bias     | vbp, vbc            |
          | low-voltage     +-------+            |
@@ -24,7 +25,8 @@ frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At ever
                               |  leg_source: fuse and ref legs, |
                               |   bitline park                  |
                               |  fuse_cell x4 --> fuse pins     |--> data[c]
-                              |  ref_leg: replica, res_high_po  |
+                              |  ref_leg: three replica selects |
+                              |   on res_high_po branches       |
                               |  sense_latch: StrongARM, NAND SR|
                               +---------------------------------+
 ```
@@ -106,7 +108,7 @@ The read current rises 2.7% in the drawn legs, whose fingers lie in another mode
 
 ## 2 Ports
 
-The macro's pins are listed below. Every output comes from the gated domain and is low whenever it carries nothing. From pd's rise until the reset hold ends after pd falls, ready and load[3:0] are clamped to vss by NMOS switches that the always-on reset drives, so they stay low while vvdd ramps. data[15:0] are held low by each column's latch while ref_sel is low, that is outside the read and through the rail ramp; during the read data[c] holds the result of the last row strobed, and it is valid for the host while that row's load is high. The highest levels of ready, each load and data between release and the reset's end are printed by the wake bench and held below 0.5 V, under the host's low input threshold of 0.35 vdd at 1.62 V.
+The macro's pins are listed below. Every output comes from the gated domain and is low whenever it carries nothing. From pd's rise until the reset hold ends after pd falls, ready and load[3:0] are clamped to vss by NMOS switches that the always-on reset drives, so they stay low while vvdd ramps. data[15:0] are held low by each column's latch while latch_en is low, that is outside the read and through the rail ramp; during the read data[c] holds the result of the last row strobed, and it is valid for the host while that row's load is high. The highest levels of ready, each load and data between release and the reset's end are printed by the wake bench and held below 0.5 V, under the host's low input threshold of 0.35 vdd at 1.62 V.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -114,6 +116,7 @@ The macro's pins are listed below. Every output comes from the gated domain and 
 | vss | ground | |
 | pd | input | power-down, high turns the macro off. It must be held high until vdd has reached 1.62 V, and the first read starts from its release |
 | clk | input | 50 MHz, 200 ps edges, may run in power-down |
+| margin[1:0] | input | read mode. 00 and 11 read normally, 01 is the margin read of intact fuses and 10 the margin read of blown fuses. It is sampled at the rising clock edge that starts the read and must be stable from pd's fall until ready. A change during a read takes effect at the next wake-up |
 | ibias | input | 50 uA drawn out of the pin by the host's sink, which is off in power-down. The sink must be settled within 50 ns after pd falls. The pin sits at 0.25 V or more |
 | fuse[63:0] | analog | fuse of row r, column c at index 16r+c, between the pin and vss (300 ohm intact, 5 kohm or more blown, open included). A fuse over about 20 kohm takes its leg out of saturation, and the macro still reads it and starts within 40 ns |
 | data[15:0] | output | column results of the row being loaded |
