@@ -55,13 +55,15 @@ build/center/sizes.spice: netlist/sizes_record.json frafuse/center.py frafuse/po
 	$(PYTHON) -m frafuse.center rebuild $< $@
 
 # ------------------------------------------------------------------------------
-# Layout of the sense column and its latch
+# Layout of the analog leaf blocks
 # ------------------------------------------------------------------------------
 
-layout: build/layout/sense_column.gds
+layout: build/layout/sense_column.gds build/layout/mirror_bias.gds build/layout/pd_header.gds
 
-build/layout/sense_column.gds build/layout/sense_latch.gds &: $(wildcard layout/*.py) netlist/sizes.spice \
-		netlist/sense_column.spice netlist/sense_latch.spice netlist/leg_source.spice netlist/fuse_cell.spice netlist/ref_leg.spice
+build/layout/sense_column.gds build/layout/sense_latch.gds build/layout/mirror_bias.gds build/layout/pd_header.gds \
+		build/layout/pd_header_strap.txt &: $(wildcard layout/*.py) \
+		netlist/sizes.spice netlist/sense_column.spice netlist/sense_latch.spice netlist/leg_source.spice \
+		netlist/fuse_cell.spice netlist/ref_leg.spice netlist/mirror_bias.spice netlist/pd_header.spice
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "KLAYOUT_PYTHON is not set: the layout needs a Python with the klayout module"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/draw.py netlist/sizes.spice build/layout
 
@@ -69,6 +71,8 @@ build/layout/sense_column.gds build/layout/sense_latch.gds &: $(wildcard layout/
 pictures: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/sense_latch.gds doc/sense_latch.png
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/sense_column.gds doc/sense_column.png
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/mirror_bias.gds doc/mirror_bias.png
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/pd_header.gds doc/pd_header.png
 
 # ------------------------------------------------------------------------------
 # Benches while designing
@@ -117,10 +121,18 @@ center:
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Every configuration runs, and any that fails fails the target
+LEAVES := $(filter-out signoff/frafuse.toml,$(CONFIGURATIONS))
+
+# Every configuration runs, and any that fails fails the target. The short
+# leaf configurations run one after another on two cores beside frafuse's,
+# whose tail leaves cores idle; their output follows frafuse's.
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for configuration in $(CONFIGURATIONS); do signoff run $$configuration || status=1; done; exit $$status
+	mkdir -p build
+	( status=0; for configuration in $(LEAVES); do signoff run $$configuration -j 2 || status=1; done; \
+	  exit $$status ) > build/leaves.log 2>&1 & leaves=$$!; \
+	status=0; signoff run signoff/frafuse.toml || status=1; \
+	wait $$leaves || status=1; cat build/leaves.log; exit $$status
 
 clean:
 	rm -rf build

@@ -144,6 +144,10 @@ DERIVED = (
      "both margin branches drawn as the reference"),
     ("ref_high_length", "{(ref_high_resistance - 409.4)*0.689/325 - 0.247}",
      ""),
+    ("diode_width", "24",
+     "mirror_bias diode, drawn and simulated from here; W/L = 48 keeps ibias above 0.3 V at sf, -20 C"),
+    ("delay_length", "58",
+     "pd_header reset hold's res_high_po at w = 0.35, about 55 kohm on 1.7 pF, release 55 to 69 ns"),
 )
 
 

@@ -4,9 +4,9 @@
 
 import klayout.db as db
 
-from devices import (CONTACT, ENDCAP, IMPLANT, RES_GAP, RES_RPM, RES_WIDTH, SD_LENGTH, SLOT_LENGTH, THRESHOLD,
-                     WELL_OVER, Mos, gate_bar, gate_pad, label, mos, poly_contact, rect, res_high_po, strap, tap, um,
-                     via_stack)
+from devices import (CONTACT, ENDCAP, IMPLANT, LAYERS, RES_GAP, RES_RPM, RES_WIDTH, SD_LENGTH, SLOT_LENGTH,
+                     THRESHOLD, WELL_OVER, Mos, gate_bar, gate_pad, label, mos, poly_contact, rect, res_high_po, strap,
+                     tap, um, via_stack)
 from latch import RAIL_HEIGHT
 from schematic import claim, count_instances
 
@@ -389,14 +389,16 @@ def draw_sense_column(layout, netlist, latch):
     label(cell, "met1", "latch_en", hline(cell, enable_y, 0, width))
     label(cell, "met2", "data", vline(cell, pin["data"].x, 0, latch_y + 100))
 
-    # latch rails run on across the column, its n-wells over the channel
+    # The latch's rails, wells and implant bands run on over the channel, so
+    # that both edges of the column match for abutment.
+    for layer in ("met1", "nwell", "nsdm", "psdm"):
+        for shape in latch.shapes(layout.find_layer(*LAYERS[layer])).each():
+            band = place * shape.bbox()
+            if band.left == CHANNEL and band.right == width:
+                rect(cell, layer, db.Box(0, band.bottom, width, band.top))
     vss_y = pin["vss"].y
     vvdd_y = pin["vvdd"].y
     label(cell, "met1", "vss", hline(cell, vss_y, 0, width, RAIL_HEIGHT))
-    hline(cell, vvdd_y, 0, width, RAIL_HEIGHT)
-    for shape in latch.shapes(layout.find_layer(64, 20)).each():
-        well = place * shape.bbox()
-        rect(cell, "nwell", db.Box(0, well.bottom, width, well.top))
 
     # inputs: bl to inp, ref to inn, mirror images of each other
     input_y = latch_top + 450

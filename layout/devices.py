@@ -290,8 +290,9 @@ def tap(cell, kind, box):
 # res_high_po
 # ------------------------------------------------------------------------------
 
-def res_high_po(cell, x, y, length, dummies=False):
-    """0.69 um precision poly resistor along y, body from y to y + length.
+def res_high_po(cell, x, y, length, dummies=False, width=RES_WIDTH):
+    """Precision poly resistor along y (0.69 um unless width is given), body
+    from y to y + length.
 
     The body is POLYRES, from one head's contact slot to the other's, which is
     the l that Magic extracts. With dummies, a strip of the same size is drawn
@@ -301,20 +302,20 @@ def res_high_po(cell, x, y, length, dummies=False):
     head = SLOT_LENGTH + POLY_OVER
     strips = [x]
     if dummies:
-        strips += [x - RES_WIDTH - RES_GAP, x + RES_WIDTH + RES_GAP]
+        strips += [x - width - RES_GAP, x + width + RES_GAP]
     heads = []
     for left in strips:
-        body = db.Box(left, y, left + RES_WIDTH, y + length)
+        body = db.Box(left, y, left + width, y + length)
         rect(cell, "poly", body.enlarged(0, head))
         rect(cell, "polyres", body)
         pair = []
         for bottom in (y - SLOT_LENGTH, y + length):
-            xc = left + RES_WIDTH // 2
+            xc = left + width // 2
             slot = rect(cell, "licon", db.Box(xc - SLOT_WIDTH // 2, bottom, xc + SLOT_WIDTH // 2, bottom + SLOT_LENGTH))
             pair.append(rect(cell, "li", slot.enlarged(LI_OVER, LI_OVER)))
         heads.append(tuple(pair))
 
-    outline = db.Box(min(strips), y - head, max(strips) + RES_WIDTH, y + length + head)
+    outline = db.Box(min(strips), y - head, max(strips) + width, y + length + head)
     rect(cell, "psdm", outline.enlarged(RES_IMPLANT, RES_IMPLANT))
     rect(cell, "npc", outline.enlarged(NPC_OVER, NPC_OVER))
     rpm = outline.enlarged(RES_RPM, RES_RPM)

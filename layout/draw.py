@@ -1,5 +1,5 @@
 # ==============================================================================
-# draw.py: draws sense_latch and sense_column to GDS
+# draw.py: draws the analog leaf blocks to GDS
 # ==============================================================================
 
 import sys
@@ -8,7 +8,9 @@ from pathlib import Path
 import klayout.db as db
 
 from column import draw_sense_column
+from header import draw_pd_header
 from latch import draw_sense_latch
+from mirror import draw_mirror_bias
 from schematic import Netlist, read_sizes
 
 # ------------------------------------------------------------------------------
@@ -34,9 +36,13 @@ def main():
     layout.dbu = 0.001
     latch = draw_sense_latch(layout, netlist)
     column = draw_sense_column(layout, netlist, latch)
+    mirror = draw_mirror_bias(layout, netlist)
+    header = draw_pd_header(layout, netlist, output / "pd_header_strap.txt")
 
     write(layout, latch, output / "sense_latch.gds")
     write(layout, column, output / "sense_column.gds")
+    write(layout, mirror, output / "mirror_bias.gds")
+    write(layout, header, output / "pd_header.gds")
 
 
 if __name__ == "__main__":

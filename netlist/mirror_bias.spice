@@ -2,6 +2,8 @@
 * mirror_bias.spice: low-voltage cascode bias with gate-line precharge
 * ==============================================================================
 
+.include sizes.spice
+
 .subckt mirror_bias vvdd vss ibias mirror_en precharge vbp vbc
 
 * ------------------------------------------------------------------------------
@@ -11,8 +13,8 @@
 * source-drain voltage as every leg.
 
 * W/L = 48 keeps ibias above 0.3 V at sf, -20 C
-XMdiode diode_mid bias_p vvdd vvdd sky130_fd_pr__pfet_01v8 w=24 l=0.5
-+ ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMdiode diode_mid bias_p vvdd vvdd sky130_fd_pr__pfet_01v8 w={diode_width} l=0.5
++ ad={0.29*diode_width} as={0.29*diode_width} pd={2*diode_width+0.58} ps={2*diode_width+0.58}
 XMdiode_cascode bias_p bias_c diode_mid vvdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
 * under 20 mV at 50 uA

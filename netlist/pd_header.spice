@@ -2,6 +2,8 @@
 * pd_header.spice: power-down header, rail discharge and reset hold
 * ==============================================================================
 
+.include sizes.spice
+
 .subckt pd_header vdd vvdd vss pd rst_n reset
 
 * ------------------------------------------------------------------------------
@@ -57,7 +59,7 @@ XMdischarge vvdd header_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 * directly, so a 5 ns pulse restarts the full delay.
 
 * about 55 kohm and 1.7 pF, release 55 to 69 ns over the corners
-XRdelay       pd_n  delay vss  sky130_fd_pr__res_high_po w=0.35 l=58
+XRdelay       pd_n  delay vss  sky130_fd_pr__res_high_po w=0.35 l={delay_length}
 XMdelay_cap   vss   delay vss vss sky130_fd_pr__pfet_01v8 w=15 l=15
 + ad=4.35 as=4.35 pd=30.58 ps=30.58
 * empties the capacitor within a 5 ns pulse
