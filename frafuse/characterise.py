@@ -238,6 +238,8 @@ def parameters_from(nodes, startup, latch, balanced, vdd):
         time, wave["leg"], released, row_ended)
     rise = rise_time(time, wave["row0"], 0.0, vdd) / 0.8
     selected = crossing(time, wave["row0"], vdd / 2)
+    nine_tenths = crossing(time, wave["row0"], 0.9 * vdd, after=selected)
+    tail = (crossing(time, wave["row0"], 0.99 * vdd, after=nine_tenths) - nine_tenths) / math.log(10)
     fall = fall_time(time, wave["row0"], 0.0, vdd, after=selected) / 0.8
     deselected = crossing(time, wave["row0"], vdd / 2, rising=False, after=selected)
     rise_delay = selected - crossing(time, wave["row0_in"], vdd / 2)
@@ -260,6 +262,7 @@ def parameters_from(nodes, startup, latch, balanced, vdd):
         "SELECT_SOURCE": fuse_v,
         "SELECT_COUPLING": coupling,
         "ROW_RISE": rise,
+        "ROW_TAIL": tail,
         "ROW_FALL": fall,
         "ROW_RISE_DELAY": rise_delay,
         "ROW_FALL_DELAY": fall_delay,

@@ -427,6 +427,7 @@ MODEL_PARAMETERS = [
     ("SELECT_THRESHOLD",  1,    "V",    "select gate-to-source voltage where it stops conducting"),
     ("SELECT_COUPLING",   1e15, "fF",   "row gate to bitline while the select conducts"),
     ("ROW_RISE",          1e9,  "ns",   "row line rise, 10% to 90% over 0.8"),
+    ("ROW_TAIL",          1e9,  "ns",   "time constant of the row line's rise from 90% to 99%"),
     ("ROW_FALL",          1e9,  "ns",   "row line fall, 90% to 10% over 0.8"),
     ("ROW_RISE_DELAY",    1e9,  "ns",   "logic edge to the row line's rising half-supply crossing"),
     ("ROW_FALL_DELAY",    1e9,  "ns",   "logic edge to the row line's falling half-supply crossing"),

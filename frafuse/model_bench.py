@@ -25,6 +25,7 @@ MODEL_SOURCES = [ROOT / "model" / "read_path.sv", ROOT / "model" / "read_tb.sv"]
 
 # a parameter of the package, with its default
 DECLARATION = re.compile(r"^(\s*parameter\s+real\s+(\w+)\s*=\s*)([^;]+)(;.*)$", re.MULTILINE)
+STEP_DECLARATION = re.compile(r"^(\s*localparam\s+real\s+STEP_NS\s*=\s*)[^;]+(;.*)$", re.MULTILINE)
 
 WAVE_NAMES = ["bitline", "reference", "row0", "row1", "row2", "row3", "strobe", "data"]
 BAND = 5e-3
@@ -36,6 +37,11 @@ MARGIN_CODES = [0, 1, 2]
 # Trip search. The first run spreads all 64 fuses over TRIP_BRACKET, and the
 # second gives each row its own 16 columns inside the bracket so found.
 TRIP_BRACKET = (200.0, 20e3)   # ohm
+
+# The trip reads integrate at 10 ps, five times the read's step: the strobe
+# comes 20 ns after the select, and the trips at tt and ss came out the same
+# to 0.01% at both steps, in a fifth of the time.
+TRIP_STEP_NS = 0.01
 ROWS = 4
 COLUMNS = 16
 
@@ -80,9 +86,10 @@ def read_settling(wave, vdd):
 # Runs
 # ------------------------------------------------------------------------------
 
-def corner_package(parameters, folder):
+def corner_package(parameters, folder, step_ns=None):
     """The model's parameter package with the block simulations' values in place
-    of its defaults, written into folder."""
+    of its defaults, written into folder, and its integration step replaced
+    when step_ns is given."""
     declared = []
 
     def value(match):
@@ -93,6 +100,10 @@ def corner_package(parameters, folder):
         return f"{match.group(1)}{parameters[name]:.9g}{match.group(4)}"
 
     text = DECLARATION.sub(value, PARAMETER_PACKAGE.read_text())
+    if step_ns is not None:
+        text, found = STEP_DECLARATION.subn(rf"\g<1>{step_ns:g}\g<2>", text)
+        if found != 1:
+            raise SimulationError(f"{PARAMETER_PACKAGE.name} has no single STEP_NS to replace")
     unknown = sorted(set(parameters) - set(declared))
     if unknown:
         raise SimulationError(f"{', '.join(unknown)} not in {PARAMETER_PACKAGE.name}")
@@ -102,9 +113,9 @@ def corner_package(parameters, folder):
     return path
 
 
-def compile_model(parameters, folder):
+def compile_model(parameters, folder, step_ns=None):
     """The model's read bench compiled with the corner's parameters."""
-    package = corner_package(parameters, folder)
+    package = corner_package(parameters, folder, step_ns)
     binary = folder / "read_tb.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "read_tb",
                                "-o", str(binary), str(SEQUENCER), str(package),
@@ -216,7 +227,7 @@ def trip_search(read):
 def model_trips(parameters, folder):
     """Trip resistance of the model's column in each mode, in ohms, and the
     widest interval left, in percent."""
-    binary = compile_model(parameters, folder)
+    binary = compile_model(parameters, folder, TRIP_STEP_NS)
     trips, width = {}, 0.0
     for mode, margin in TRIP_MODES:
         runs = iter(range(2))

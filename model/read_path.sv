@@ -72,26 +72,53 @@ module row_select (
   import read_path_parameters::*;
 
   localparam real READ_OVERDRIVE = VDD - SELECT_SOURCE - SELECT_THRESHOLD;
-
-  // ramps start half a ramp ahead of the crossing, or at the edge
-  localparam real RISE_WAIT = ROW_RISE_DELAY > ROW_RISE / 2 ? ROW_RISE_DELAY - ROW_RISE / 2 : 0.0;
   localparam real FALL_WAIT = ROW_FALL_DELAY > ROW_FALL / 2 ? ROW_FALL_DELAY - ROW_FALL / 2 : 0.0;
+
+  // The rising gate slews at rise_slope until it is within rise_slope *
+  // ROW_TAIL of vdd, then closes in exponentially with ROW_TAIL, as a kit
+  // buffer's edge does. tail_share is that last share of vdd, chosen so that
+  // the edge keeps the measured 10% to 90% time.
+  real rise_slope, rise_wait, tail_share;
+
+  initial begin : edge_shape
+    real ratio, low, high, middle;
+    ratio = 0.8 * ROW_RISE / ROW_TAIL;
+    if (ratio >= 8.0)
+      tail_share = 0.8 / ratio;
+    else if (ratio <= $ln(9.0))
+      tail_share = 0.9;
+    else begin
+      low = 0.1;
+      high = 0.9;
+      repeat (60) begin
+        middle = (low + high) / 2;
+        if ((0.9 - middle) / middle + $ln(10.0 * middle) > ratio) low = middle;
+        else high = middle;
+      end
+      tail_share = (low + high) / 2;
+    end
+    rise_slope = tail_share * VDD / ROW_TAIL;
+    rise_wait = ROW_RISE_DELAY - (tail_share <= 0.5 ? 0.5 * VDD / rise_slope
+                                 : (1.0 - tail_share) * VDD / rise_slope + ROW_TAIL * $ln(2.0 * tail_share));
+    if (rise_wait < 0.0) rise_wait = 0.0;
+  end
 
   real  slope, overdrive;
   logic driven = 1'b0;
 
   initial gate = 0.0;
 
-  always @(select) driven <= #((select ? RISE_WAIT : FALL_WAIT) * 1e9) select;
+  always @(select) driven <= #((select ? rise_wait : FALL_WAIT) * 1e9) select;
 
   always #(STEP_NS) begin
-    slope = driven ? VDD / ROW_RISE : -VDD / ROW_FALL;
-    if (driven ? gate < VDD : gate > 0.0) begin
-      gate = gate + slope * STEP_NS * 1e-9;
-      if (gate > VDD) gate = VDD;
-      if (gate < 0.0) gate = 0.0;
+    if (driven) begin
+      slope = (VDD - gate) / ROW_TAIL < rise_slope ? (VDD - gate) / ROW_TAIL : rise_slope;
+      if (VDD - gate < 1e-6) slope = 0.0;
     end else
-      slope = 0.0;
+      slope = gate > 0.0 ? -VDD / ROW_FALL : 0.0;
+    gate = gate + slope * STEP_NS * 1e-9;
+    if (gate > VDD) gate = VDD;
+    if (gate < 0.0) gate = 0.0;
     overdrive = gate - source - SELECT_THRESHOLD;
     conductance = overdrive > 0.0 ? overdrive / READ_OVERDRIVE / SELECT_RESISTANCE : 0.0;
     injection = overdrive > 0.0 ? SELECT_COUPLING * slope : 0.0;

@@ -31,6 +31,7 @@ package read_path_parameters;
   parameter real SELECT_SOURCE       = 0.222;       // V, fuse pin at the read point
   parameter real SELECT_COUPLING     = 4.56e-15;    // F, gate to bitline while on
   parameter real ROW_RISE            = 0.583e-9;    // s, gate from 0 to vdd
+  parameter real ROW_TAIL            = 0.110e-9;    // s, time constant of the rise's last tenth
   parameter real ROW_FALL            = 0.250e-9;    // s, gate from vdd to 0
   parameter real ROW_RISE_DELAY      = 0.319e-9;    // s, logic edge to vdd / 2, rising
   parameter real ROW_FALL_DELAY      = 0.265e-9;    // s, logic edge to vdd / 2, falling

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,8 +11,8 @@ import pytest
 
 from frafuse.characterise import SimulationError, balanced_latch_body
 from frafuse.measure import MeasureError
-from frafuse.model_bench import (COLUMNS, ROWS, TRIP_BRACKET, deck_body, narrowed, probes,
-                                 transistor_trips, trip_search)
+from frafuse.model_bench import (COLUMNS, DECLARATION, PARAMETER_PACKAGE, ROWS, TRIP_BRACKET, corner_package,
+                                 deck_body, narrowed, probes, transistor_trips, trip_search)
 
 CASES = Path("tests/cases/model")
 
@@ -130,3 +131,26 @@ def test_latch_sweep_without_its_cases_fails(tmp_path, monkeypatch):
     monkeypatch.setattr("frafuse.characterise.LATCH_SWEEP", sweep)
     with pytest.raises(SimulationError, match="fuse_res = 5300"):
         balanced_latch_body(tmp_path / "run")
+
+
+# ------------------------------------------------------------------------------
+# Integration step of the trip reads
+# ------------------------------------------------------------------------------
+
+def default_parameters():
+    text = PARAMETER_PACKAGE.read_text()
+    return {match.group(2): float(match.group(3)) for match in DECLARATION.finditer(text)}
+
+
+def test_trip_step_replaces_the_package_step(tmp_path):
+    text = corner_package(default_parameters(), tmp_path, 0.01).read_text()
+    assert re.search(r"localparam real STEP_NS\s*=\s*0\.01;", text)
+    assert "STEP_NS            = 0.002" not in text
+
+
+def test_package_without_a_step_fails(tmp_path, monkeypatch):
+    package = tmp_path / "read_path_parameters.sv"
+    package.write_text(PARAMETER_PACKAGE.read_text().replace("localparam real STEP_NS", "localparam real STEP"))
+    monkeypatch.setattr("frafuse.model_bench.PARAMETER_PACKAGE", package)
+    with pytest.raises(SimulationError, match="no single STEP_NS"):
+        corner_package(default_parameters(), tmp_path / "out", 0.01)
