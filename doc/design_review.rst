@@ -410,8 +410,8 @@ commit 0e77e5b (2026-12-25), with the sense column and latch extracted.
 
 The plan of the margin-read mode was reviewed by reading and hand
 calculation before it was built (R32 to R34). Figures below come from the
-clean-clone CI run on commit CI_COMMIT, with the sense column and latch
-extracted.
+clean-clone CI run on commit ea3642d (2026-12-26), with the sense column and
+latch extracted.
 
 .. list-table::
    :header-rows: 1
@@ -452,8 +452,15 @@ extracted.
        beside 300 ohm and 5 kohm fuses in every row and column. The planted
        fault margin_decode_swapped swaps the decode of 01 and 10 in the RTL.
      - wake_margin at tt in modes 00, 01 and 10 (margin_read_normal,
-       margin_read_intact, margin_read_blown): WAKE_MARGIN. The fault
-       margin_decode_swapped is caught by sequencer_bench_failures. Ran.
+       margin_read_intact, margin_read_blown): 0 bits wrong in each mode.
+       In a run of the same deck with signoff sim at tt before it landed,
+       the 1.7 kohm fuses sat 30.2 and 30.9 mV from deciding wrong in the
+       normal and the intact-margin read, and the 2.9 kohm fuses 22.8 and
+       24.2 mV in the normal and the blown-margin read. The sequencer bench
+       checked the select lines for every code (0 checks failed). The fault
+       margin_decode_swapped is caught by sequencer_bench_failures (752
+       checks). Two swapped select drivers in the top netlist were
+       not planted or run as a fault. Ran.
    * - R34
      - The trip budget counted the latch's offset as a spread only, and a
        3.7 kohm blown branch would reach about 4.9 kohm at the res-high and
@@ -466,5 +473,13 @@ extracted.
        crossings and with the 30 fixed seeds at ff and ss.
      - trip rows at every corner, at the crossings and in 60 samples
        (trip_normal, trip_intact, trip_blown, intact_guard, blown_guard,
-       margin_reads and their _crossings and _samples rows): TRIP_FIGURES
-       Ran.
+       margin_reads and their _crossings and _samples rows): all met.
+       Normal trip 2.12 (ff) to 2.62 kohm (ss) over the corners, 2.74 kohm
+       at ss and 85 C, 1.88 to 2.93 kohm over the samples. Intact-margin
+       trip at least 0.708 kohm (ff sample) and at most 0.472 of the normal
+       one (ss sample). Blown-margin trip at most 4.18 kohm (ss sample) and
+       at least 1.39 times the normal one (ff sample). 300 ohm and 5 kohm
+       read right in all three modes everywhere. The mean latch offset did
+       not shift the trips as the plan had budgeted: at the trip both inputs
+       sit behind the same resistance and the column flips at about -0.1 mV
+       (see the design-failure note on the model's trips). Ran.
