@@ -483,3 +483,41 @@ latch extracted.
        not shift the trips as the plan had budgeted: at the trip both inputs
        sit behind the same resistance and the column flips at about -0.1 mV
        (see the design-failure note on the model's trips). Ran.
+
+5 Review of the drawn mirror bias and header
+--------------------------------------------
+
+The plan to draw the mirror bias and the power-down header was reviewed by
+reading before they were drawn (R31). Figures below come from the
+clean-clone CI run on commit 559f364 (2026-12-26), in which every bench of the
+macro simulated all four drawn leaves extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover, and what it showed
+   * - R31
+     - delay_resistor_short patched the delay resistor in pd_header.spice
+       and mirror_diode_wide the diode in mirror_bias.spice. Once both
+       blocks are drawn and every bench simulates their extraction, neither
+       patch changes a simulated netlist, so both circuit faults would be
+       lost or would fail LVS instead of their rows.
+     - serious
+     - The diode's width and the delay resistor's length are diode_width
+       and delay_length in sizes.spice, which the netlists and the layout
+       script both read. Both patches change sizes.spice, and both faults
+       rebuild the layout (build = "make layout").
+     - Both faults as [[fault]] entries with build = "make layout" in the
+       CI run: delay_resistor_short caught by reset_hold (18.1 ns at ff,
+       four corners under 50 ns) and mirror_diode_wide by model_differential
+       (46.1 mV at tt), each on the rebuilt and extracted block. Before,
+       each patch was applied by hand to a copy with the layout rebuilt:
+       the drawn diode came out as four 12 um fingers (48 um) and the
+       delay resistor at l = 5.8, both with an LVS match against the patched
+       schematic, and the extracted header's reset released 23.3 ns after pd
+       at tt. Ran.

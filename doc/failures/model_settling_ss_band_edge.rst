@@ -48,3 +48,9 @@ hundredths of a millivolt, so no model of the row select alone holds it. The
 model is kept at attempt 1, the best figure (15.2% against 15%), and the row
 stands in signoff/pending. The precharge's gentle release in the whole-macro
 issue (design review R36 and R37) takes row 0 off the band's edge.
+
+With the drawn mirror bias simulated extracted (clean-clone CI run on commit
+559f364) the read current moved again, and the edge moved with it: at ss both
+the model and the transistors now have row 0 on the plateau (2.51 against
+2.46 ns, 1.9%), while at sf the transistors' row 0 falls inside the band
+(0.62 ns) and the model's stays on the plateau (1.98 ns, 216%).

@@ -1,6 +1,6 @@
 # frafuse
 
-frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At every wake-up it reads four rows of sixteen fuses into the host's shadow latches (column-gain and black-level trim), raises ready, and is then powered down completely until the next frame. It runs from 1.62 to 1.98 V over -20 to 85 C. Each column compares its fuse leg against a res_high_po reference leg carrying the same mirrored read current, and a PMOS-input StrongARM latch resolves the two sense nodes, which stay below 0.4 V. The read current, the reference resistance, the row-select width and the latch input-pair width are centred by feasible-region approximation with convex polytopes (`make center`). A margin-read mode (margin[1:0]) reads every fuse against a lower or a higher reference branch, so that production test can screen fuses that are only weakly intact or weakly blown. The sense column, its latch, the mirror bias and the power-down header are drawn with a klayout.db script (`make layout`), DRC and LVS clean, and every bench that uses the column and the latch simulates their extracted netlists. The mirror bias and the header are signed off extracted in their own configurations, and the macro's benches still simulate their schematics.
+frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At every wake-up it reads four rows of sixteen fuses into the host's shadow latches (column-gain and black-level trim), raises ready, and is then powered down completely until the next frame. It runs from 1.62 to 1.98 V over -20 to 85 C. Each column compares its fuse leg against a res_high_po reference leg carrying the same mirrored read current, and a PMOS-input StrongARM latch resolves the two sense nodes, which stay below 0.4 V. The read current, the reference resistance, the row-select width and the latch input-pair width are centred by feasible-region approximation with convex polytopes (`make center`). A margin-read mode (margin[1:0]) reads every fuse against a lower or a higher reference branch, so that production test can screen fuses that are only weakly intact or weakly blown. The sense column, its latch, the mirror bias and the power-down header are drawn with a klayout.db script (`make layout`), DRC and LVS clean, each signed off extracted in its own configuration, and every bench of the macro simulates all four extracted.
 
 ```
  vdd   pd                      ibias          clk  margin[1:0]
@@ -33,7 +33,7 @@ frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At ever
 
 ## 1 Results
 
-The figures below come from `signoff run` on the five configurations in the clean-clone CI run on commit ea3642d (2026-12-26), in which sense_column, sense_latch, mirror_bias and pd_header ended SIGNOFF PASS and frafuse SIGNOFF OPEN, with one project row, model_settling_agreement_corners at ss, unmet and listed in signoff/pending. Each figure is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense latch with the other blocks and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
+The figures below come from `signoff run` on the five configurations in the clean-clone CI run on commit ea3642d (2026-12-26), before the macro's benches took the drawn mirror bias and header (the next paragraphs give the run that did), in which sense_column, sense_latch, mirror_bias and pd_header ended SIGNOFF PASS and frafuse SIGNOFF OPEN, with one project row, model_settling_agreement_corners at ss, unmet and listed in signoff/pending. Each figure is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense latch with the other blocks and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
 
 | Row | Limit | Figure | Netlist | Conditions |
 |---|---|---|---|---|
@@ -95,7 +95,25 @@ The project's own rows, from the design review, are listed below from the same r
 | model_read | 0 bits wrong | 0 | model, its block runs extracted core | tt, checkerboard |
 | sequencer_final_netlist, sequencer_final_unknowns | 0 checks, 0 outputs | 0, 0 | routed netlist on the kit's functional cell models | Icarus |
 
-All four drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and their configurations end SIGNOFF PASS. The mirror bias takes 4396 um2 and the header 6486 um2, and the header's vvdd strap measures 0.419 ohm from its drawn squares (3.35 squares of met2 at 0.125 ohm a square, from the kit's Magic technology file), 0.34 mV at the bench's 1.64 mA fed along the strap. Five planted faults are caught in the same run: delay_resistor_short (the header's delay resistor at a tenth of its length in sizes.spice) by reset_hold (12.4 ns at ff), reference_pads_missing (the column's layout) by wire_mismatch (1.035 fF), mirror_diode_wide (the mirror's diode at twice its width in sizes.spice, which halves the read current) by the model's model_differential (48.1 mV), and strobe_in_select_cycle and margin_decode_swapped (the decode of margin codes 01 and 10 swapped, which reads 300 ohm and 5 kohm fuses right in every mode) in the sequencer's RTL by sequencer_bench_failures (877 and 752 checks). In that run .ci/run took 24 min 24 s on 8 cores (1460 s for `make all`, `make test` and `make datasheet`), and doc/datasheet.md and its plots were written by `make datasheet` from its folders.
+All four drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and their configurations end SIGNOFF PASS. The mirror bias takes 4396 um2 and the header 6486 um2, and the header's vvdd strap measures 0.419 ohm from its drawn squares (3.35 squares of met2 at 0.125 ohm a square, from the kit's Magic technology file), 0.34 mV at the bench's 1.64 mA fed along the strap. Five planted faults are caught in the same run: delay_resistor_short (the header's delay resistor at a tenth of its length in sizes.spice) by reset_hold (12.4 ns at ff), reference_pads_missing (the column's layout) by wire_mismatch (1.035 fF), mirror_diode_wide (the mirror's diode at twice its width in sizes.spice, which halves the read current) by the model's model_differential (48.1 mV), and strobe_in_select_cycle and margin_decode_swapped (the decode of margin codes 01 and 10 swapped, which reads 300 ohm and 5 kohm fuses right in every mode) in the sequencer's RTL by sequencer_bench_failures (877 and 752 checks). In that run .ci/run took 24 min 24 s on 8 cores (1460 s for `make all`, `make test` and `make datasheet`). doc/datasheet.md and its plots were written by `make datasheet` from the folders of the run on 559f364 below.
+
+From commit 559f364 every bench of the macro simulates all four drawn leaves extracted. In the clean-clone CI run on that commit (.ci/run 27 min 0 s on 8 cores, 1614 s for `make all`, `make test` and `make datasheet`), every configuration but frafuse ended SIGNOFF PASS and frafuse SIGNOFF OPEN with the same pending row, every other row was met, and the five faults were caught, delay_resistor_short by reset_hold (18.1 ns at ff) and mirror_diode_wide by model_differential (46.1 mV), both on the rebuilt and extracted blocks. The worst-phase wake cases were placed again for the drawn header's longer hold (releases at 30.6 ns at ss and 34.0 ns at fs). The figures that moved are listed below, with the schematic mirror and header from the run on ea3642d and the drawn ones from the run on 559f364.
+
+| Figure | Schematic mirror and header | Drawn mirror and header |
+|---|---|---|
+| sense_differential, ff | 84.5 mV | 81.6 mV |
+| mirror_startup, worst | 26.8 ns (sf) | 27.5 ns (ss) |
+| precharge_overshoot, precharge_landing, ff | 4.11%, 3.03% (sf) | 6.17%, 3.62% |
+| open_fuses_startup, ff | 38.5 ns | 37.9 ns |
+| reset_hold | 54.6 (ff) to 69.2 ns (ss) | 56.7 (ff) to 75.4 ns (ss) |
+| rail_up, ss | 6.73 ns | 8.47 ns |
+| header_off_current, ff | 2.23 nA | 2.38 nA |
+| read_energy, tt | 0.534 nJ | 0.525 nJ |
+| worst_phase_ready_ss, worst_phase_ready_fs | 269.0, 268.3 ns | 274.9, 271.4 ns |
+| model_differential, tt | 93.9 mV | 91.8 mV |
+| trip_blown_samples, blown_guard_samples | 4.18 kohm, 1.39 | 4.00 kohm, 1.37 |
+
+The drawn mirror's diode and copy are 12 um fingers and its legs' current is about 2% lower than the schematic's, and the drawn header's wiring on its slow reset-hold nodes lengthens the hold by up to 6 ns at ss.
 
 Release to ready is the reset hold, a wait for the next rising clock edge, and nine cycles from mirror enable to ready, which rises with the fall of load[3]. The stretch row is met at the bench's clock phase at every corner (245.3 to 265.6 ns), and at the worst phase, with the reset released just after a rising edge that the one synchroniser flop misses, ready comes 269.0 ns after release at ss and 268.3 ns at fs. The wake decks are integrated by Gear since a host shadow latch flipped under the trapezoidal rule (see the design-failure note on it), which moved release to ready by hundredths of a nanosecond.
 
@@ -111,7 +129,7 @@ The margin-read mode reads every fuse against a branch of about 1.0 kohm (intact
 | ss, 85 C | 2.742 | 1.135 | 3.970 | 0.414 | 1.448 |
 | ff, -20 C | 2.034 | 0.863 | 2.936 | 0.424 | 1.443 |
 
-The model's trips agree with these within 1.5% at every corner. Its settling agreement, locked at tt and held by a project row at every corner, is 4.7% at tt, 2.0% at ff, 6.3% at fs and 6.7% at sf, and 15.2% at ss, over the 15% of the row. At ss the transistors' row 0 now settles inside the 5 mV band from the start, so the figure is set by the other rows (0.70 ns), where the model is 0.11 ns fast. The row stands in signoff/pending after three recorded attempts (see the design-failure note on the model's settling at ss).
+The model's trips agree with these within 1.5% at every corner. Its settling agreement, locked at tt and held by a project row at every corner, is 4.7% at tt, 2.0% at ff, 6.3% at fs and 6.7% at sf, and 15.2% at ss, over the 15% of the row. At ss the transistors' row 0 now settles inside the 5 mV band from the start, so the figure is set by the other rows (0.70 ns), where the model is 0.11 ns fast. With the drawn mirror (run on 559f364) the edge moved to sf, where the model's row 0 stays on the plateau and the transistors' does not (216%), while ss came to 1.9%. The row stands in signoff/pending after three recorded attempts (see the design-failure note on the model's settling at ss).
 
 The schematic and the extracted core differ as below. The schematic figures come from `signoff sim signoff/frafuse.toml column latch_timing --corner tt,ss,ff,sf,fs --schematic` and from `signoff sim signoff/sense_latch.toml latch_offset --corner C --samples 30`, with and without `--schematic`, on commit 207e851; the extracted ones from the clean-clone CI run on commit 0e77e5b, except the latch's at ff and ss, which come from those latch runs.
 
