@@ -32,7 +32,6 @@ BAND = 5e-3
 
 # read modes by their margin[1:0] code
 TRIP_MODES = [("normal", 0), ("intact", 1), ("blown", 2)]
-MARGIN_CODES = [0, 1, 2]
 
 # Trip search. The first run spreads all 64 fuses over TRIP_BRACKET, and the
 # second gives each row its own 16 columns inside the bracket so found.
@@ -291,11 +290,13 @@ def netlist_kind(netlist, cell):
 def read_patterns(folder):
     """Checkerboard and complement through the sequencer and the model, in each mode."""
     parameters = characterise(folder / "blocks")
+    binary = compile_model(parameters, folder / "model")
     failures = 0
-    for margin in MARGIN_CODES:
+    for _, margin in TRIP_MODES:
         for pattern in (0, 1):
-            figures = run_model(parameters, folder / "model", pattern=pattern, margin=margin,
-                                wave=False)
+            figures = simulate(binary, f"read_tb_{pattern}_margin{margin}",
+                               [f"+pattern={pattern}", f"+margin={margin}"],
+                               ["failures", "model_differential_mv"])
             print(f"margin {margin:02b}, pattern {pattern}: {figures['failures']:.0f} failures, "
                   f"smallest differential {figures['model_differential_mv']:.1f} mV")
             failures += int(figures["failures"])

@@ -15,6 +15,8 @@ RECORD_NAMES = ["strobe", "data", "fuse", "normal", "low", "high", "bl", "ref"]
 
 # schedule of bench/trip.sp
 MODES = ("normal", "intact", "blown")
+DIFFERENTIAL_NAMES = {"normal": "normal_check_differential_mv", "intact": "intact_margin_differential_mv",
+                      "blown": "blown_margin_differential_mv"}
 SELECTS = {"normal": "normal", "intact": "low", "blown": "high"}
 STEPS = 12
 CHECKS = (300.0, 5000.0)
@@ -102,8 +104,8 @@ def trips(record, vdd=None):
     widths = []
     for index, mode in enumerate(MODES):
         block = found[index * READS:(index + 1) * READS]
-        figures[f"trip_{mode}_kohm"], width = trip(block[:STEPS], mode)
-        figures[f"trip_{mode}_kohm"] /= 1e3
+        resistance, width = trip(block[:STEPS], mode)
+        figures[f"trip_{mode}_kohm"] = resistance / 1e3
         widths.append(width)
 
         margins = []
@@ -114,10 +116,8 @@ def trips(record, vdd=None):
             blown = resistance > 1e3
             figures["margin_data_errors"] += read["blown"] != blown
             margins.append(read["differential"] if blown else -read["differential"])
-        figures[f"{mode}_check_differential_mv"] = 1e3 * min(margins)
+        figures[DIFFERENTIAL_NAMES[mode]] = 1e3 * min(margins)
 
-    figures["intact_margin_differential_mv"] = figures.pop("intact_check_differential_mv")
-    figures["blown_margin_differential_mv"] = figures.pop("blown_check_differential_mv")
     figures["intact_ratio"] = figures["trip_intact_kohm"] / figures["trip_normal_kohm"]
     figures["blown_ratio"] = figures["trip_blown_kohm"] / figures["trip_normal_kohm"]
     figures["trip_bracket_pct"] = 100 * max(widths)
