@@ -518,13 +518,13 @@ The rows of the specification are listed below from the {macro.label}. Limit, Wo
 conditions of the worst figure) and Status are printed as signoff's table gives them. A stretch row gates
 nothing.
 
-In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense
-latch with the other blocks and the kit cells as schematics (signoff's status calls such a run one on the
-schematic, because some of its cells are), "extracted" means the drawn block alone in its own configuration,
-and "schematic" means that no drawn block takes part. "RTL and model" is the sequencer's source in Icarus
-Verilog driving the real-number model of the read path, "model" is the model's own bench, and "stock flow" is
-the sequencer after the OpenROAD flow. The netlist of the block simulations that give the model its
-parameters follows.
+In the Netlist column, "extracted core" means that the bench simulated the drawn leaves that it holds (sense
+column, sense latch, mirror bias and header) extracted, with every other block and the kit cells as schematics
+(signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the
+drawn block alone in its own configuration, and "schematic" means that no drawn block takes part. "RTL and
+model" is the sequencer's source in Icarus Verilog driving the real-number model of the read path, "model" is
+the model's own bench, and "stock flow" is the sequencer after the OpenROAD flow. The netlist of the block
+simulations that give the model its parameters follows.
 
 {row_table(locked)}
 
@@ -898,11 +898,13 @@ def layout_section(context):
     return f"""\
 ## 8 Layout
 
-The sense column and its latch are drawn by one klayout.db script (`make layout`) from the kit's layers, and
-every bench that uses them simulates their netlists as Magic extracts them. The column holds four fuse cells
-along the bitline, the reference leg, the interdigitated leg pair with its park, and the latch, whose input pair
-is a common-centroid quad in two rows. Their DRC and LVS are listed below, from the
-{context.runs['sense_column'].label} and the {context.runs['sense_latch'].label}.
+The sense column and its latch are drawn by one klayout.db script (`make layout`) from the kit's layers. The
+column holds four fuse cells along the bitline, the reference leg, the interdigitated leg pair with its park,
+and the latch, whose input pair is a common-centroid quad in two rows. Their DRC and LVS are listed below, from
+the {context.runs['sense_column'].label} and the {context.runs['sense_latch'].label}. The mirror bias
+and the header are drawn by the same script and signed off in their own configurations, mirror_bias and
+pd_header, and every bench of the macro that holds one of the four drawn blocks simulates it as Magic extracts
+it.
 
 {table(["Cell", "Area (um^2)", "DRC", "LVS", "Verdict"], rows)}
 

@@ -1,6 +1,6 @@
 # frafuse
 
-frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At every wake-up it reads four rows of sixteen fuses into the host's shadow latches (column-gain and black-level trim), raises ready, and is then powered down completely until the next frame. It runs from 1.62 to 1.98 V over -20 to 85 C. Each column compares its fuse leg against a res_high_po reference leg carrying the same mirrored read current, and a PMOS-input StrongARM latch resolves the two sense nodes, which stay below 0.4 V. The read current, the reference resistance, the row-select width and the latch input-pair width are centred by feasible-region approximation with convex polytopes (`make center`). A margin-read mode (margin[1:0]) reads every fuse against a lower or a higher reference branch, so that production test can screen fuses that are only weakly intact or weakly blown. The sense column, its latch, the mirror bias and the power-down header are drawn with a klayout.db script (`make layout`), DRC and LVS clean, each signed off extracted in its own configuration, and every bench of the macro simulates all four extracted.
+frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At every wake-up it reads four rows of sixteen fuses into the host's shadow latches (column-gain and black-level trim), raises ready, and is then powered down completely until the next frame. It runs from 1.62 to 1.98 V over -20 to 85 C. Each column compares its fuse leg against a res_high_po reference leg carrying the same mirrored read current, and a PMOS-input StrongARM latch resolves the two sense nodes, which stay below 0.4 V. The read current, the reference resistance, the row-select width and the latch input-pair width are centred by feasible-region approximation with convex polytopes (`make center`). A margin-read mode (margin[1:0]) reads every fuse against a lower or a higher reference branch, so that production test can screen fuses that are only weakly intact or weakly blown. The sense column, its latch, the mirror bias and the power-down header are drawn with a klayout.db script (`make layout`), DRC and LVS clean, each signed off extracted in its own configuration, and every bench of the macro that holds one of them simulates it extracted.
 
 ```
  vdd   pd                      ibias          clk  margin[1:0]
@@ -33,7 +33,7 @@ frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At ever
 
 ## 1 Results
 
-The figures below come from `signoff run` on the five configurations in the clean-clone CI run on commit 559f364 (2026-12-26), and the clean-clone CI run on commit ddb0cda, which changed only the docs, printed the same figures to the last digit (.ci/run 27 min 48 s). In both runs sense_column, sense_latch, mirror_bias and pd_header ended SIGNOFF PASS and frafuse SIGNOFF OPEN, with one project row, model_settling_agreement_corners, unmet and listed in signoff/pending. Each figure is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the four drawn leaves extracted (sense column, sense latch, mirror bias and header) with the sequencer and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
+The figures below come from `signoff run` on the five configurations in the clean-clone CI run on commit 559f364 (2026-12-26), and the clean-clone CI run on commit ddb0cda, which changed only the docs, printed the same figures to the last digit (.ci/run 27 min 48 s). In both runs sense_column, sense_latch, mirror_bias and pd_header ended SIGNOFF PASS and frafuse SIGNOFF OPEN, with one project row, model_settling_agreement_corners, unmet and listed in signoff/pending. Each figure is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the drawn leaves that it holds (sense column, sense latch, mirror bias and header) extracted, with every other block and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
 
 | Row | Limit | Figure | Netlist | Conditions |
 |---|---|---|---|---|
@@ -161,7 +161,7 @@ The macro's pins are listed below. Every output comes from the gated domain and 
 | margin[1:0] | input | read mode. 00 and 11 read normally, 01 is the margin read of intact fuses and 10 the margin read of blown fuses. It is sampled at the rising clock edge that starts the read and must be stable from pd's fall until ready. A change during a read takes effect at the next wake-up |
 | ibias | input | 50 uA drawn out of the pin by the host's sink, which is off in power-down. The sink must be settled within 50 ns after pd falls. The pin sits at 0.25 V or more |
 | fuse[63:0] | analog | fuse of row r, column c at index 16r+c, between the pin and vss (300 ohm intact, 5 kohm or more blown, open included). A fuse over about 20 kohm takes its leg out of saturation, and the macro still reads it and starts within 40 ns |
-| data[15:0] | output | column results of the row being loaded |
+| data[15:0] | output | column results of the row being loaded, 1 for a blown fuse and 0 for an intact one (in a margin read, 1 for a fuse above that mode's trip resistance) |
 | load[3:0] | output | one-hot load strobe of row r for the host's transparent shadow latches, high for the second half of the row's strobe cycle (10 ns) |
 | ready | output | high once all four rows are loaded, rising as load[3] falls, low in power-down |
 

@@ -12,7 +12,7 @@ and records no inputs.
 
 ## 1 Description
 
-frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At every wake-up it reads four rows of sixteen fuses into the host's shadow latches (column-gain and black-level trim), raises ready, and is then powered down completely until the next frame. It runs from 1.62 to 1.98 V over -20 to 85 C. Each column compares its fuse leg against a res_high_po reference leg carrying the same mirrored read current, and a PMOS-input StrongARM latch resolves the two sense nodes, which stay below 0.4 V. The read current, the reference resistance, the row-select width and the latch input-pair width are centred by feasible-region approximation with convex polytopes (`make center`). A margin-read mode (margin[1:0]) reads every fuse against a lower or a higher reference branch, so that production test can screen fuses that are only weakly intact or weakly blown. The sense column, its latch, the mirror bias and the power-down header are drawn with a klayout.db script (`make layout`), DRC and LVS clean, and every bench that uses the column and the latch simulates their extracted netlists. The mirror bias and the header are signed off extracted in their own configurations, and the macro's benches still simulate their schematics.
+frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At every wake-up it reads four rows of sixteen fuses into the host's shadow latches (column-gain and black-level trim), raises ready, and is then powered down completely until the next frame. It runs from 1.62 to 1.98 V over -20 to 85 C. Each column compares its fuse leg against a res_high_po reference leg carrying the same mirrored read current, and a PMOS-input StrongARM latch resolves the two sense nodes, which stay below 0.4 V. The read current, the reference resistance, the row-select width and the latch input-pair width are centred by feasible-region approximation with convex polytopes (`make center`). A margin-read mode (margin[1:0]) reads every fuse against a lower or a higher reference branch, so that production test can screen fuses that are only weakly intact or weakly blown. The sense column, its latch, the mirror bias and the power-down header are drawn with a klayout.db script (`make layout`), DRC and LVS clean, each signed off extracted in its own configuration, and every bench of the macro that holds one of them simulates it extracted.
 
 An intact fuse (300 ohm) gives a bitline below the reference and a blown one (5 kohm or more) a bitline above
 it. The kit has no fuse device, so the fuse is a bench model between each fuse pin and vss, and programming is
@@ -62,7 +62,7 @@ its bitline near vvdd. The macro still reads it as blown, and its mirror still s
 | margin[1:0] | input | read mode. 00 and 11 read normally, 01 is the margin read of intact fuses and 10 the margin read of blown fuses. It is sampled at the rising clock edge that starts the read and must be stable from pd's fall until ready. A change during a read takes effect at the next wake-up |
 | ibias | input | 50 uA drawn out of the pin by the host's sink, which is off in power-down. The sink must be settled within 50 ns after pd falls. The pin sits at 0.25 V or more |
 | fuse[63:0] | analog | fuse of row r, column c at index 16r+c, between the pin and vss (300 ohm intact, 5 kohm or more blown, open included). A fuse over about 20 kohm takes its leg out of saturation, and the macro still reads it and starts within 40 ns |
-| data[15:0] | output | column results of the row being loaded |
+| data[15:0] | output | column results of the row being loaded, 1 for a blown fuse and 0 for an intact one (in a margin read, 1 for a fuse above that mode's trip resistance) |
 | load[3:0] | output | one-hot load strobe of row r for the host's transparent shadow latches, high for the second half of the row's strobe cycle (10 ns) |
 | ready | output | high once all four rows are loaded, rising as load[3] falls, low in power-down |
 
@@ -89,13 +89,13 @@ The rows of the specification are listed below from the signoff run build/signof
 conditions of the worst figure) and Status are printed as signoff's table gives them. A stretch row gates
 nothing.
 
-In the Netlist column, "extracted core" means that the bench simulated the extracted sense column and sense
-latch with the other blocks and the kit cells as schematics (signoff's status calls such a run one on the
-schematic, because some of its cells are), "extracted" means the drawn block alone in its own configuration,
-and "schematic" means that no drawn block takes part. "RTL and model" is the sequencer's source in Icarus
-Verilog driving the real-number model of the read path, "model" is the model's own bench, and "stock flow" is
-the sequencer after the OpenROAD flow. The netlist of the block simulations that give the model its
-parameters follows.
+In the Netlist column, "extracted core" means that the bench simulated the drawn leaves that it holds (sense
+column, sense latch, mirror bias and header) extracted, with every other block and the kit cells as schematics
+(signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the
+drawn block alone in its own configuration, and "schematic" means that no drawn block takes part. "RTL and
+model" is the sequencer's source in Icarus Verilog driving the real-number model of the read path, "model" is
+the model's own bench, and "stock flow" is the sequencer after the OpenROAD flow. The netlist of the block
+simulations that give the model its parameters follows.
 
 | Row | Description | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -481,11 +481,13 @@ planes added to the faces of the box. The search runs outside CI, and CI rebuild
 
 ## 8 Layout
 
-The sense column and its latch are drawn by one klayout.db script (`make layout`) from the kit's layers, and
-every bench that uses them simulates their netlists as Magic extracts them. The column holds four fuse cells
-along the bitline, the reference leg, the interdigitated leg pair with its park, and the latch, whose input pair
-is a common-centroid quad in two rows. Their DRC and LVS are listed below, from the
-signoff run build/signoff/sense_column on commit 559f364 and the signoff run build/signoff/sense_latch on commit 559f364.
+The sense column and its latch are drawn by one klayout.db script (`make layout`) from the kit's layers. The
+column holds four fuse cells along the bitline, the reference leg, the interdigitated leg pair with its park,
+and the latch, whose input pair is a common-centroid quad in two rows. Their DRC and LVS are listed below, from
+the signoff run build/signoff/sense_column on commit 559f364 and the signoff run build/signoff/sense_latch on commit 559f364. The mirror bias
+and the header are drawn by the same script and signed off in their own configurations, mirror_bias and
+pd_header, and every bench of the macro that holds one of the four drawn blocks simulates it as Magic extracts
+it.
 
 | Cell | Area (um^2) | DRC | LVS | Verdict |
 |---|---|---|---|---|
