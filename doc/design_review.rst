@@ -230,7 +230,7 @@ sense column and sense latch.
      - one extracted ss wake run timed before landing: about 3 CPU-minutes
        (``signoff sim signoff/frafuse.toml wake --corner ss,ff``, four runs in
        11.8 CPU-minutes on two cores). CI: make test took 906 s on 8 cores, 78.4 CPU-minutes, of which the ten
-       wake runs took 49.3 (4.9 a run, 6.6 at most at sf).
+       wake runs took 49.3 (4.9 a run, 6.6 at most at sf). Ran.
    * - R21
      - Once the column and the latch have layout keys, a patch to their
        schematics changes nothing that is simulated.
@@ -282,7 +282,9 @@ sense column and sense latch.
      - none needed; the datasheet's section on the sequencer netlist says
        so. The routed netlist passes the sequencer testbench on the kit's
        functional cell models (project rows sequencer_final_netlist and
-       sequencer_final_unknowns of the sequencer_flow bench).
+       sequencer_final_unknowns of the sequencer_flow bench): ran, 0 failed
+       checks and 0 unknown outputs in the clean-clone CI run on commit
+       ceb0d10.
 
 3 Review of the drawn core, the model and the flow
 --------------------------------------------------
