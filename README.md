@@ -33,7 +33,7 @@ frafuse is a 64-bit eFuse read macro in SKY130 for an image-sensor chip. At ever
 
 ## 1 Results
 
-The figures below come from `signoff run` on the five configurations in the clean-clone CI run on commit 559f364 (2026-12-26), and the clean-clone CI run on commit ddb0cda, which changed only the docs, printed the same figures to the last digit (.ci/run 27 min 48 s). In both runs sense_column, sense_latch, mirror_bias and pd_header ended SIGNOFF PASS and frafuse SIGNOFF OPEN, with one project row, model_settling_agreement_corners, unmet and listed in signoff/pending. Each figure is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the drawn leaves that it holds (sense column, sense latch, mirror bias and header) extracted, with every other block and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
+The figures below come from `signoff run` on the five configurations in the clean-clone CI run on commit 559f364 (2026-12-26). The clean-clone CI runs on commits ddb0cda and ceb0d10, which changed only the docs, printed the same figures to the last digit (.ci/run 27 min 48 s and 60 min 58 s). In all three runs sense_column, sense_latch, mirror_bias and pd_header ended SIGNOFF PASS and frafuse SIGNOFF OPEN, with one project row, model_settling_agreement_corners, unmet and listed in signoff/pending. Each figure is the worst over the conditions given. In the Netlist column, "extracted core" means that the bench simulated the drawn leaves that it holds (sense column, sense latch, mirror bias and header) extracted, with every other block and the kit cells as schematics (signoff's table calls such a run "on the schematic", because some of its cells are), "extracted" means the drawn block alone in its own configuration, and "schematic" means no drawn block takes part.
 
 | Row | Limit | Figure | Netlist | Conditions |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ The project's own rows, from the design review, are listed below from the same r
 | model_read | 0 bits wrong | 0 | model, its block runs extracted core | tt, checkerboard |
 | sequencer_final_netlist, sequencer_final_unknowns | 0 checks, 0 outputs | 0, 0 | routed netlist on the kit's functional cell models | Icarus |
 
-All four drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and their configurations end SIGNOFF PASS. The sense column takes 1376 um2, the latch 501 um2, the mirror bias 4396 um2 and the header 6486 um2. The header's vvdd strap measures 0.419 ohm from its drawn squares (3.35 squares of met2 at 0.125 ohm a square, from the kit's Magic technology file), 0.34 mV at the bench's 1.64 mA fed along the strap, as printed by `make layout`. Five planted faults are caught in the same run: delay_resistor_short (the header's delay resistor at a tenth of its length in sizes.spice, the layout rebuilt) by reset_hold (18.1 ns at ff), reference_pads_missing (the column's layout) by wire_mismatch (1.035 fF), mirror_diode_wide (the mirror's diode at twice its width in sizes.spice, the layout rebuilt, which halves the read current) by the model's model_differential (46.1 mV), and strobe_in_select_cycle and margin_decode_swapped (the decode of margin codes 01 and 10 swapped, which reads 300 ohm and 5 kohm fuses right in every mode) in the sequencer's RTL by sequencer_bench_failures (877 and 752 checks). In that run .ci/run took 27 min 0 s on 8 cores (1614 s for `make all`, `make test` and `make datasheet`), and doc/datasheet.md and its plots were written by `make datasheet` from its folders. The worst-phase wake cases were placed again for the drawn header's longer hold (releases at 30.6 ns at ss and 34.0 ns at fs).
+All four drawn blocks have zero DRC errors in KLayout's and Magic's decks and an LVS match, and their configurations end SIGNOFF PASS. The sense column takes 1376 um2, the latch 501 um2, the mirror bias 4396 um2 and the header 6486 um2. The header's vvdd strap measures 0.419 ohm from its drawn squares (3.35 squares of met2 at 0.125 ohm a square, from the kit's Magic technology file), 0.34 mV at the bench's 1.64 mA fed along the strap, as printed by `make layout`. Five planted faults are caught in the same run: delay_resistor_short (the header's delay resistor at a tenth of its length in sizes.spice, the layout rebuilt) by reset_hold (18.1 ns at ff), reference_pads_missing (the column's layout) by wire_mismatch (1.035 fF), mirror_diode_wide (the mirror's diode at twice its width in sizes.spice, the layout rebuilt, which halves the read current) by the model's model_differential (46.1 mV), and strobe_in_select_cycle and margin_decode_swapped (the decode of margin codes 01 and 10 swapped, which reads 300 ohm and 5 kohm fuses right in every mode) in the sequencer's RTL by sequencer_bench_failures (877 and 752 checks). In that run .ci/run took 27 min 0 s on 8 cores (1614 s for `make all`, `make test` and `make datasheet`). doc/datasheet.md and its plots were written by `make datasheet` from the folders of the run on ceb0d10. The worst-phase wake cases were placed again for the drawn header's longer hold (releases at 30.6 ns at ss and 34.0 ns at fs).
 
 The figures that moved when the macro's benches took the drawn mirror and header are listed below, with the schematic mirror and header from the clean-clone CI run on commit ea3642d (.ci/run 24 min 24 s, the same verdicts) and the drawn ones from the run on 559f364.
 
